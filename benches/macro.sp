@@ -1,0 +1,53 @@
+GLERT macro: calibration, checkerboard and inverse over all rows
+.param vdd=1.8 ibias=10u
+.include ../spice/glert_macro.sp
+.include glert_ctrl.inc
+.include macro_stimulus.inc
+
+* supplies: the macro alone on vsup; controller cells and the bias reference apart
+vsup vdd 0 {vdd}
+vctl vddl 0 {vdd}
+vref vref 0 {vdd}
+iibias vref ibias {ibias}
+
+* macro and controller
+xm clk ce we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 cal ready code0 code1 code2 code3 rep ibias vdd 0 glert_macro
+xctrl clk rst_n rep cal ready calfail code0 code1 code2 code3 vddl 0 glert_ctrl_io
+
+* output loads
+cl_dout0 dout0 0 10f
+cl_dout1 dout1 0 10f
+cl_dout2 dout2 0 10f
+cl_dout3 dout3 0 10f
+cl_dout4 dout4 0 10f
+cl_dout5 dout5 0 10f
+cl_dout6 dout6 0 10f
+cl_dout7 dout7 0 10f
+cl_dout8 dout8 0 10f
+cl_dout9 dout9 0 10f
+cl_dout10 dout10 0 10f
+cl_dout11 dout11 0 10f
+cl_dout12 dout12 0 10f
+cl_dout13 dout13 0 10f
+cl_dout14 dout14 0 10f
+cl_dout15 dout15 0 10f
+
+.tran 100p {t_stop} 0 20p
+
+* supply current over the alternating writes and reads
+.meas tran idd_avg avg i(vsup) from={t_alternate} to={t_alternate_end}
+.meas tran idd_ua param='-idd_avg*1e6'
+
+* strobe lag at a row 15 read after calibration
+.meas tran lag trig v(xm.xcore.xrep.rbl) val={vdd/2} fall=1 td={t_row15} targ v(xm.strobe) val={vdd/2} rise=1 td={t_row15}
+.meas tran strobe_lag_ps param='lag*1e12'
+
+.control
+save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xm.strobe) v(ready) v(xm.xcore.xrep.rbl) i(vsup) v(xm.xcore.xcol0.xc3.q) v(xm.xcore.xcol1.xc3.q) v(xm.xcore.xcol2.xc3.q) v(xm.xcore.xcol3.xc3.q) v(xm.xcore.xcol4.xc3.q) v(xm.xcore.xcol5.xc3.q) v(xm.xcore.xcol6.xc3.q) v(xm.xcore.xcol7.xc3.q) v(xm.xcore.xcol8.xc3.q) v(xm.xcore.xcol9.xc3.q) v(xm.xcore.xcol10.xc3.q) v(xm.xcore.xcol11.xc3.q) v(xm.xcore.xcol12.xc3.q) v(xm.xcore.xcol13.xc3.q) v(xm.xcore.xcol14.xc3.q) v(xm.xcore.xcol15.xc3.q)
+run
+linearize v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xm.strobe) v(ready) v(xm.xcore.xcol0.xc3.q) v(xm.xcore.xcol1.xc3.q) v(xm.xcore.xcol2.xc3.q) v(xm.xcore.xcol3.xc3.q) v(xm.xcore.xcol4.xc3.q) v(xm.xcore.xcol5.xc3.q) v(xm.xcore.xcol6.xc3.q) v(xm.xcore.xcol7.xc3.q) v(xm.xcore.xcol8.xc3.q) v(xm.xcore.xcol9.xc3.q) v(xm.xcore.xcol10.xc3.q) v(xm.xcore.xcol11.xc3.q) v(xm.xcore.xcol12.xc3.q) v(xm.xcore.xcol13.xc3.q) v(xm.xcore.xcol14.xc3.q) v(xm.xcore.xcol15.xc3.q)
+set wr_singlescale
+set wr_vecnames
+wrdata macro_record.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xm.strobe) v(ready) v(xm.xcore.xcol0.xc3.q) v(xm.xcore.xcol1.xc3.q) v(xm.xcore.xcol2.xc3.q) v(xm.xcore.xcol3.xc3.q) v(xm.xcore.xcol4.xc3.q) v(xm.xcore.xcol5.xc3.q) v(xm.xcore.xcol6.xc3.q) v(xm.xcore.xcol7.xc3.q) v(xm.xcore.xcol8.xc3.q) v(xm.xcore.xcol9.xc3.q) v(xm.xcore.xcol10.xc3.q) v(xm.xcore.xcol11.xc3.q) v(xm.xcore.xcol12.xc3.q) v(xm.xcore.xcol13.xc3.q) v(xm.xcore.xcol14.xc3.q) v(xm.xcore.xcol15.xc3.q)
+.endc
+.end

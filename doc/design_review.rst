@@ -1,0 +1,78 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each
+finding below is a failing case worked through the plan, with the fix taken into the design and the test or
+run that covers it. Where the covering part is not built yet, the row names it and the case stands on the
+pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The error count took 64 reads where the schedule makes 32, so a perfect macro scored 512 errors.
+     - blocks rows
+     - ``macro.errors`` counts the 512 bits of the 32 reads in the deck's own schedule.
+     - ``tests/test_pattern.py``: a perfect record gives 0, a missing strobe 16, one flipped bit 1.
+   * - R2
+     - A sense latch transparent while STROBE is low reopens in the low phase. Once the keepers restore RBL,
+       every DOUT goes to 1 and the replica always reads 1, which drives the search to code 15.
+     - blocks rows
+     - The latch samples at the rising edge of STROBE into a static output latch that holds until the next strobe.
+     - macro bench samples DOUT just before the next rising edge; keeper_sense bench with STROBE falling and RBL restored.
+   * - R3
+     - Input latches that reopen at the falling edge while the wordline is still high rewrite a row with the
+       next cycle's data or show the cell both bitlines high.
+     - blocks rows
+     - Master-slave input registers at the rising edge; write drivers hold data until WDONE; keepers come back
+       at KEEP_N after the dummy read wordline falls.
+     - macro bench with inputs changing 0.2 ns after the rising edge; column bench of the last write cycle.
+   * - R4
+     - An NMOS in series between the read buffer and RBL lifts RBL only to VDD minus a threshold, so the cell
+       could not drive a 1.
+     - costs margin
+     - The buffer's output is RBL; M11 is the second read-wordline NMOS at the VSS end of the pull-down.
+     - read bench reads a 1 right after a 0 in every column; leak bench; keeper restore in the column bench.
+   * - R5
+     - A schematic replica against extracted data columns shifts the crossings by about 1 fF of RBL load, enough
+       to break a 0 read at ss.
+     - costs margin
+     - The replica is drawn by the column's script and extracted; until then it carries the column's wire-load estimate.
+     - not built yet: the column and replica layouts (pending).
+   * - R6
+     - The step window let the code 15 strobe land after CLK falls at ff.
+     - costs margin
+     - Step window 170 to 280 ps; code 15 lands at least 200 ps before CLK falls.
+     - leak bench fails when the code 15 strobe is missing and prints its time; delay bench prints ``t15_ns``.
+   * - R7
+     - Slow was paired with cold and fast with hot only, so the slowest discharge (slow NMOS, hot) and the earliest
+       replica crossing (fast NMOS, cold) were never run.
+     - costs margin
+     - Corners sf at 1.62 V, 85 C and fs at 1.98 V, -40 C; access at ss at both temperatures.
+     - function and strobe_lag rows at all five corners; access row at -40 and 85 C.
+   * - R8
+     - No bench reached either end of the search, so a margin step that wraps past 15 would pass.
+     - blocks the planted-fault check
+     - The logic bench sweeps the model's replica threshold over all 17 cases; a confirming read at 15 raises CALFAIL.
+     - not built yet: the logic bench around the model (pending).
+   * - R9
+     - Accesses before READY had no mechanism to drop them, so a write landed during calibration.
+     - costs margin
+     - CE is gated by READY in glert_timing.
+     - macro bench issues a write and a read during calibration; ``macro.cal_write_bits`` counts the bits changed.
+   * - R10
+     - Core and read-port PMOS on one n-well tied to VDD would force a redraw for the retention mode.
+     - costs margin (later release)
+     - Every PMOS of the cell and its n-well are on VDDC, tied to VDD in this release.
+     - not built yet: LVS of the drawn column with VDDC as its own pin (pending).
+   * - R11
+     - The CI time of the locked rows, with whole-circuit runs of unknown length, could exceed its budget.
+     - costs margin
+     - The first whole-circuit run records its CPU time and peak memory; CI's parallelism comes from it.
+     - ``make time-macro``; the record is in the datasheet's simulation section.

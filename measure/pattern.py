@@ -1,0 +1,58 @@
+"""Bit errors of the macro bench: every expected bit of the schedule's reads, sampled just before the next edge."""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+from measure.record import at, column, read_record, rises_between
+
+BITS = 16
+
+
+def edge_time(schedule, edge):
+    return (schedule["first_edge_ns"] + schedule["period_ns"] * edge) * 1e-9
+
+
+def read_errors(record, schedule, vdd):
+    """Wrong bits over the schedule's reads. A read without READY high or without a strobe counts every bit."""
+    half, errors = vdd / 2, 0
+    period, before = schedule["period_ns"] * 1e-9, schedule["sample_before_ns"] * 1e-9
+    ready, strobe = column(record, "ready"), column(record, "strobe")
+    douts = [column(record, f"dout{bit}") for bit in range(BITS)]
+    if not schedule["reads"]:
+        raise ValueError("the schedule has no reads")
+    for read in schedule["reads"]:
+        start = edge_time(schedule, read["edge"])
+        sample = start + period - before
+        if at(record, ready, start) < half or not rises_between(record, strobe, half, start, sample):
+            errors += BITS
+            continue
+        word = sum((at(record, douts[bit], sample) > half) << bit for bit in range(BITS))
+        errors += bin(word ^ read["expect"]).count("1")
+    return errors
+
+
+def untouched_errors(record, schedule, vdd):
+    """Bits of the row that an access issued during calibration would have changed."""
+    check = schedule["untouched"]
+    time = edge_time(schedule, check["sample_edge"])
+    levels = [at(record, column(record, f"xcol{bit}.xc{check['row']}.q"), time) > vdd / 2 for bit in range(BITS)]
+    return bin(sum(level << bit for bit, level in enumerate(levels)) ^ check["word"]).count("1")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    schedule = json.loads(Path(os.environ.get("GLERT_SCHEDULE", "benches/macro_schedule.json")).read_text())
+    record = read_record(folder / "macro_record.txt")
+    print(f"errors = {read_errors(record, schedule, vdd)}")
+    print(f"cal_write_bits = {untouched_errors(record, schedule, vdd)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, KeyError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,60 @@
+"""Reading ngspice wrdata records (wr_singlescale, wr_vecnames) and sampling them."""
+
+import re
+
+import numpy as np
+
+
+def read_record(path):
+    """Columns of a wrdata file by normalised name; a missing, empty or garbled file raises."""
+    with open(path) as stream:
+        lines = [line for line in stream.read().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise ValueError(f"{path}: no data")
+    names = [normalise(word) for word in lines[0].split()]
+    if names[0] != "time" or len(set(names)) != len(names):
+        raise ValueError(f"{path}: header must start with time and name each column once: {lines[0][:80]}")
+    try:
+        rows = [[float(word) for word in line.split()] for line in lines[1:]]
+    except ValueError as error:
+        raise ValueError(f"{path}: unparsed line: {error}") from None
+    if any(len(row) != len(names) for row in rows):
+        raise ValueError(f"{path}: a row has the wrong number of columns")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise ValueError(f"{path}: time runs backwards")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def normalise(name):
+    """v(xm.xcol0.q) and xm.xcol0_q both become xm.xcol0.q in lower case."""
+    name = name.lower()
+    match = re.fullmatch(r"v\((.*)\)", name)
+    return match[1] if match else name
+
+
+def column(record, suffix):
+    """The one column whose name ends with the dotted suffix, where an extracted cell may flatten dots to _."""
+    pattern = re.compile(r"(^|[._])" + r"[._]".join(map(re.escape, suffix.lower().split("."))) + r"$")
+    found = [name for name in record if pattern.search(name)]
+    if len(found) != 1:
+        raise KeyError(f"record has {len(found)} columns ending in {suffix}")
+    return record[found[0]]
+
+
+def at(record, values, time):
+    """Linear sample of one column; a time outside the record raises."""
+    times = record["time"]
+    if not times[0] <= time <= times[-1]:
+        raise ValueError(f"time {time:g} s is outside the record ({times[0]:g} to {times[-1]:g} s)")
+    return float(np.interp(time, times, values))
+
+
+def rises_between(record, values, level, start, stop):
+    """Whether the column crosses level upwards within the window."""
+    times = record["time"]
+    if not times[0] <= start < stop <= times[-1]:
+        raise ValueError("window outside the record")
+    inside = (times >= start) & (times <= stop)
+    trace = np.concatenate(([at(record, values, start)], values[inside], [at(record, values, stop)]))
+    return bool(np.any((trace[:-1] < level) & (trace[1:] >= level)))

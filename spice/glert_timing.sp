@@ -1,0 +1,131 @@
+.subckt glert_timing clk ce we cal ready addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 a0 a1 a2 a3 rden wren start d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd vss
+
+* clock buffer
+* ckn comes from the pin in one stage and ckp in two light ones, so both reach the registers early.
+xclk_n clk ckn vdd vss glert_timing_inv wn=3.0 wp=6.0 $ 22 registers
+xclk_p1 clk ckp_n vdd vss glert_timing_inv wn=1.2 wp=2.4 $ ckp driver input
+xclk_p2 ckp_n ckp vdd vss glert_timing_inv wn=3.0 wp=8.0 $ 22 registers and the phase delay
+cw_ckp ckp vss 12f
+cw_ckn ckn vss 12f
+
+* cal and ready
+* Both come from the controller's flops 0.1 ns after the edge, so a few inverters are placed
+* in front of the gates to hold them off the registers until the masters are closed.
+xcal1 cal cal_x vdd vss glert_timing_inv wn=0.42 wp=0.42 $ hold delay
+xcal2 cal_x cal_d vdd vss glert_timing_inv wn=0.42 wp=0.84 $ hold delay, one gate input
+xcal3 cal_d cal_n vdd vss glert_timing_inv wn=0.84 wp=1.68 $ five gate inputs
+xready1 ready ready_x vdd vss glert_timing_inv wn=0.42 wp=0.42 $ hold delay
+xready2 ready_x ready_d vdd vss glert_timing_inv wn=0.42 wp=0.84 $ hold delay, two gate inputs
+
+* read and write requests
+* rd = cal or (ce and ready and not we), wr = ce and ready and we and not cal
+xwe_n we we_n vdd vss glert_timing_inv wn=0.42 wp=0.84 $ two gate inputs
+xce_ready ce ready_d ce_ready_n vdd vss glert_timing_nand2 wn=0.84 wp=0.84 $ one gate input
+xrd1 ce ready_d we_n rd_x vdd vss glert_timing_nand3 wn=0.84 wp=0.84 $ one gate input
+xrd2 cal_n rd_x rd_eff vdd vss glert_timing_nand2 wn=0.84 wp=0.84 $ one register input
+xwr1 ce_ready_n we_n cal_d wr_eff vdd vss glert_timing_nor3 wn=0.42 wp=1.68 $ one register input
+xreg_rd rd_eff rd_q ckp ckn vdd vss glert_timing_dff wn=0.42 wp=0.84 $ two phase gates
+xreg_wr wr_eff wr_q ckp ckn vdd vss glert_timing_dff wn=0.42 wp=0.84 $ one phase gate
+
+* address
+xaddr0 addr0 addr0_n vdd vss glert_timing_inv wn=0.42 wp=0.84 $ one gate input
+xaddr0_cal addr0_n cal_n addr0_eff vdd vss glert_timing_nand2 wn=0.84 wp=0.84 $ one register input
+xreg_a0 addr0_eff a0 ckp ckn vdd vss glert_timing_dff wn=1.2 wp=2.4 $ predecoder inputs and 8.6 fF
+xaddr1 addr1 addr1_n vdd vss glert_timing_inv wn=0.42 wp=0.84 $ one gate input
+xaddr1_cal addr1_n cal_n addr1_eff vdd vss glert_timing_nand2 wn=0.84 wp=0.84 $ one register input
+xreg_a1 addr1_eff a1 ckp ckn vdd vss glert_timing_dff wn=1.2 wp=2.4 $ predecoder inputs and 8.6 fF
+xaddr2 addr2 addr2_n vdd vss glert_timing_inv wn=0.42 wp=0.84 $ one gate input
+xaddr2_cal addr2_n cal_n addr2_eff vdd vss glert_timing_nand2 wn=0.84 wp=0.84 $ one register input
+xreg_a2 addr2_eff a2 ckp ckn vdd vss glert_timing_dff wn=1.2 wp=2.4 $ predecoder inputs and 8.6 fF
+xaddr3 addr3 addr3_n vdd vss glert_timing_inv wn=0.42 wp=0.84 $ one gate input
+xaddr3_cal addr3_n cal_n addr3_eff vdd vss glert_timing_nand2 wn=0.84 wp=0.84 $ one register input
+xreg_a3 addr3_eff a3 ckp ckn vdd vss glert_timing_dff wn=1.2 wp=2.4 $ predecoder inputs and 8.6 fF
+
+* write data
+xreg_d0 din0 d0 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driver and 17 fF
+xreg_d1 din1 d1 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driver and 17 fF
+xreg_d2 din2 d2 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driver and 17 fF
+xreg_d3 din3 d3 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driver and 17 fF
+xreg_d4 din4 d4 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driver and 17 fF
+xreg_d5 din5 d5 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driver and 17 fF
+xreg_d6 din6 d6 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driver and 17 fF
+xreg_d7 din7 d7 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driver and 17 fF
+xreg_d8 din8 d8 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driver and 17 fF
+xreg_d9 din9 d9 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driver and 17 fF
+xreg_d10 din10 d10 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driver and 17 fF
+xreg_d11 din11 d11 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driver and 17 fF
+xreg_d12 din12 d12 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driver and 17 fF
+xreg_d13 din13 d13 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driver and 17 fF
+xreg_d14 din14 d14 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driver and 17 fF
+xreg_d15 din15 d15 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driver and 17 fF
+
+* phase delay
+* The enables must not rise before the previous row has turned off in the decoder. Six stages
+* put them within 10 ps of that point at ss cold, which sets CLK to RDEN.
+xdly1 ckp dly1 vdd vss glert_timing_inv wn=0.42 wp=0.84 $ delay stage
+xdly2 dly1 dly2 vdd vss glert_timing_inv wn=0.42 wp=0.84 $ delay stage
+xdly3 dly2 dly3 vdd vss glert_timing_inv wn=0.42 wp=0.84 $ delay stage
+xdly4 dly3 dly4 vdd vss glert_timing_inv wn=0.42 wp=0.84 $ delay stage
+xdly5 dly4 dly5 vdd vss glert_timing_inv wn=0.42 wp=0.84 $ delay stage
+xdly6 dly5 clkd vdd vss glert_timing_inv wn=1.0 wp=2.0 $ three phase gates
+
+* phase gates
+xrden1 clkd rd_q rden_n vdd vss glert_timing_nand2 wn=2.0 wp=2.0 $ rden driver input
+xrden2 rden_n rden vdd vss glert_timing_inv wn=2.5 wp=8.0 $ 17 row gate pairs and wire
+xwren1 clkd wr_q wren_n vdd vss glert_timing_nand2 wn=2.0 wp=2.0 $ wren driver input
+xwren2 wren_n wren vdd vss glert_timing_inv wn=2.5 wp=7.0 $ 17 row gates, 16 drivers and wire
+xstart1 clkd rd_q start_n vdd vss glert_timing_nand2 wn=0.84 wp=0.84 $ start driver input
+xstart2 start_n start vdd vss glert_timing_inv wn=0.84 wp=2.0 $ delay line input and wire
+.ends
+
+.subckt glert_timing_dff d q ckp ckn vdd vss wn=0.84 wp=1.68
+* master, open while the clock is low
+xmtn d ckn m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock load
+xmtp d ckp m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock load
+xmn mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the slave gate
+xmp mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the slave gate
+xmfn1 m ckp mfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback, off while open
+xmfn2 mfn mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum feedback
+xmfp1 m ckn mfp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback, off while open
+xmfp2 mfp mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum feedback
+
+* slave, open while the clock is high
+xstn mb ckp s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock load
+xstp mb ckn s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock load
+xsn q s vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ output load, set by the instance
+xsp q s vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ output load, set by the instance
+xsfn1 s ckn sfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback, off while open
+xsfn2 sfn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum feedback
+xsfp1 s ckp sfp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback, off while open
+xsfp2 sfp q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum feedback
+.ends
+
+.subckt glert_timing_inv a y vdd vss wn=0.42 wp=0.84
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set by the instance
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set by the instance
+.ends
+
+.subckt glert_timing_nand2 a b y vdd vss wn=0.84 wp=0.84
+xna y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ series pair, set by the instance
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ series pair, set by the instance
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set by the instance
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set by the instance
+.ends
+
+.subckt glert_timing_nor3 a b c y vdd vss wn=0.42 wp=1.68
+xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set by the instance
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set by the instance
+xnc y c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set by the instance
+xpa y a mid1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ series stack, set by the instance
+xpb mid1 b mid2 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ series stack, set by the instance
+xpc mid2 c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ series stack, set by the instance
+.ends
+
+.subckt glert_timing_nand3 a b c y vdd vss wn=1.5 wp=1.5
+xna y a mid1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ series stack, set by the instance
+xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ series stack, set by the instance
+xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ series stack, set by the instance
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set by the instance
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set by the instance
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set by the instance
+.ends

@@ -1,0 +1,95 @@
+import numpy as np
+import pytest
+
+from measure.pattern import read_errors, untouched_errors
+from measure.record import read_record
+
+VDD = 1.8
+SCHEDULE = {
+    "period_ns": 10.0, "first_edge_ns": 5.0, "sample_before_ns": 0.1,
+    "reads": [{"edge": 1, "row": 0, "expect": 0x5555}, {"edge": 2, "row": 1, "expect": 0xAAAA}],
+    "untouched": {"row": 3, "word": 0x00F0, "sample_edge": 1},
+}
+
+
+def record(words, strobes=(True, True), ready=True, late=0.0, q_word=0x00F0):
+    """DOUT takes each read's word 3 ns into its cycle (plus late) and holds it; STROBE pulses at 2 ns."""
+    time = np.arange(0, 40e-9, 0.05e-9)
+    out = {"time": time, "ready": np.full(time.size, VDD if ready else 0.0), "strobe": np.zeros(time.size)}
+    bits = np.zeros((16, time.size))
+    for index, (word, strobe) in enumerate(zip(words, strobes)):
+        start = (5 + 10 * (index + 1)) * 1e-9
+        if strobe:
+            out["strobe"][(time > start + 2e-9) & (time < start + 3e-9)] = VDD
+        for bit in range(16):
+            bits[bit, time >= start + 3e-9 + late] = VDD * ((word >> bit) & 1)
+    for bit in range(16):
+        out[f"dout{bit}"] = bits[bit]
+        out[f"xm.xcore.xcol{bit}.xc3.q"] = np.full(time.size, VDD * ((q_word >> bit) & 1))
+    return out
+
+
+def test_perfect_record_has_no_errors():
+    assert read_errors(record([0x5555, 0xAAAA]), SCHEDULE, VDD) == 0
+
+
+def test_one_flipped_bit_is_one_error():
+    assert read_errors(record([0x5555, 0xAAAB]), SCHEDULE, VDD) == 1
+    assert read_errors(record([0x5557, 0xAAAA]), SCHEDULE, VDD) == 1
+
+
+def test_missing_strobe_counts_the_whole_read():
+    assert read_errors(record([0x5555, 0xAAAA], strobes=(True, False)), SCHEDULE, VDD) == 16
+    assert read_errors(record([0x5555, 0xAAAA], strobes=(False, True)), SCHEDULE, VDD) == 16
+
+
+def test_ready_low_counts_every_read():
+    assert read_errors(record([0x5555, 0xAAAA], ready=False), SCHEDULE, VDD) == 32
+
+
+def test_sample_is_just_before_the_next_edge():
+    # data 6.95 ns late lands after the sample point, so each read shows the word before it (0, then 0x5555)
+    assert read_errors(record([0x5555, 0xAAAA], late=6.95e-9), SCHEDULE, VDD) == 8 + 16
+    # data that arrives 6.8 ns late is still in time
+    assert read_errors(record([0x5555, 0xAAAA], late=6.8e-9), SCHEDULE, VDD) == 0
+
+
+def test_untouched_row():
+    assert untouched_errors(record([0, 0], q_word=0x00F0), SCHEDULE, VDD) == 0
+    assert untouched_errors(record([0, 0], q_word=0x0F0F), SCHEDULE, VDD) == 16 - 4
+    assert untouched_errors(record([0, 0], q_word=0x00F1), SCHEDULE, VDD) == 1
+
+
+def test_missing_column_fails():
+    broken = record([0x5555, 0xAAAA])
+    del broken["dout7"]
+    with pytest.raises(KeyError):
+        read_errors(broken, SCHEDULE, VDD)
+
+
+def test_read_outside_record_fails():
+    short = {name: values[:200] for name, values in record([0x5555, 0xAAAA]).items()}
+    with pytest.raises(ValueError):
+        read_errors(short, SCHEDULE, VDD)
+
+
+def test_record_file(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text(" time v(dout0) v(xm.xcol0_xc3_q)\n 0 0 1.8\n 1e-9 1.8 1.8\n 2e-9 1.8 0\n")
+    columns = read_record(path)
+    assert set(columns) == {"time", "dout0", "xm.xcol0_xc3_q"}
+    assert columns["dout0"][1] == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("text", ["", " time v(a)\n", " time v(a)\n 0 1\n 1e-9 x\n", " time v(a)\n 0 1\n 1e-9\n",
+                                  " v(a) time\n 0 1\n 1 2\n", " time v(a)\n 1e-9 0\n 0 1\n"])
+def test_garbled_record_fails(tmp_path, text):
+    path = tmp_path / "record.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_record(path)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(OSError):
+        read_record(tmp_path / "absent.txt")

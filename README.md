@@ -1,0 +1,71 @@
+# GLERT
+
+GLERT is a 16-word by 16-bit synchronous SRAM macro in SKY130 for the scratchpad of a 100 MHz microcontroller
+core. Each bitcell has eleven transistors: a 6T storage core written through BL and BLB, and a tri-state read
+buffer, driven from QN and enabled by the read wordline, whose output is the single-ended read bitline (RBL). A
+PMOS keeper holds RBL at VDD while the macro is idle and releases it for a read, so there is no precharge phase.
+The read strobe comes from a 16-step current-starved delay line. After reset, a SystemVerilog controller reads a
+replica column whose selected cell holds 0 and whose other cells hold 1, searches the 4-bit delay code by
+successive approximation, adds one step of margin and raises READY.
+
+```
+ CLK CE WE ADDR[3:0] DIN[15:0]        RST_N   READY CALFAIL
+   |  |  |     |        |               |        ^     ^
+ +-v--v--v-----v--------v---+      +----v--------+-----+-+
+ | glert_timing             |<-CAL-| glert_ctrl (SV,     |
+ | registers, clock, phases |<-RDY-| d_cosim, Verilator) |<-REP-+
+ +--+-------+------+-----+--+      +---------+-----------+      |
+  A[3:0] RDEN,WREN START  D[15:0]            | CODE[3:0]        |
+    |       |      |      |                  v                  |
+ +--v-------v--+   |   +--v-------------------------------+     |
+ |glert_decoder|   +-->| glert_delay (IBIAS)  -> STROBE   |     |
+ +--+-------+--+       +---------------+------------------+     |
+    |       | DWL, DRWL (dummy rows: WDONE, KEEP_N)             |
+    | WL, RWL, RWLB [15:0]             | STROBE                 |
+    v                                  v                        |
+ +--------------------------------------------------------+    |
+ | 16 x glert_column (16 cells, keeper, sense, write drv) |-> DOUT[15:0]
+ |  1 x glert_replica (16 tied cells, keeper, sense)      |----+
+ +--------------------------------------------------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+The datasheet (`doc/datasheet.md`) gives the ports, the timing and the simulation record.
+
+## Use
+
+Two commands do all the work from a clone, once the tools below are on the machine:
+
+```
+make macro    # the whole circuit at the typical corner: calibration, checkerboard and inverse over all rows
+make test     # pytest of the measurement code, then signoff run on every configuration in signoff/
+```
+
+`make test` is the command that CI (`.ci/run`) calls. It ends by printing `signoff/pending`, the list of rows
+and parts that are not met or not built yet, each with its reason.
+
+## Sign-off
+
+The project is judged by `signoff`, a tool that the project needs but does not contain. Only its last line,
+`SIGNOFF PASS`, is a sign-off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+The limits are the specification's, copied unchanged into `signoff/glert.limits.toml`.
+
+## Tools
+
+ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's vlnggen script), Python 3 with NumPy and pytest,
+GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`.
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| spice/ | one block a file; `glert_core.sp` is typed out by `gen_core.py` |
+| rtl/ | glert_ctrl and its cosimulation wrapper |
+| benches/ | ngspice decks; the macro and read stimuli are typed out by `gen_stimulus.py` |
+| measure/ | Python measurement code (SNM, write trip, pattern check) |
+| tests/ | pytest of measure/, own inputs in cases/, outside inputs in fixtures/ |
+| signoff/ | configurations, the locked limits copy, pending |
+| doc/ | datasheet, design review table, failure notes, plots |
