@@ -11,7 +11,7 @@ CHANGE = 0.2  # ns after a rising edge, where the inputs move
 EDGE = 0.1  # ns, every input edge
 SAMPLE_BEFORE = 0.1  # ns before the next rising edge, where DOUT is read
 RESET_EDGES = 2  # RST_N rises after this many edges
-READY_EDGE = 15  # last edge before which READY must be high, with margin over the controller's count
+READY_EDGE = 12  # READY is high before the next edge, also after the confirming trial at code 15
 ROWS = 16
 BITS = 16
 INPUTS = ["ce", "we"] + [f"addr{i}" for i in range(4)] + [f"din{i}" for i in range(BITS)]
@@ -69,6 +69,17 @@ def sources(schedule, stop):
     return lines
 
 
+def latch_ic(macro="xm"):
+    """Registers hold no access and every sense latch reads 1, so the operating point has one solution."""
+    lines = ["* register and sense latch start state"]
+    registers = ["rd", "wr"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(BITS)]
+    lines += [f".ic v({macro}.xtiming.xreg_{name}.s)={{vdd}}" for name in registers]
+    for sense in [f"xcol{bit}" for bit in range(BITS)] + ["xrep"]:
+        node = f"{macro}.xcore.{sense}.xks"
+        lines.append(f".ic v({node}.master)={{vdd}} v({node}.master_n)=0 v({node}.slave)=0")
+    return lines
+
+
 def array_ic(word_of_row, instance="xm.xcore"):
     lines = ["* array start state"]
     for row in range(ROWS):
@@ -105,10 +116,10 @@ def macro():
         reads.append({"edge": k, "row": row, "expect": inverse(checkerboard(row))})
         k += 1
     last = k
-    stop = edge(last) + 0.1
+    stop = edge(last)
     row15 = next(read["edge"] for read in reads if read["row"] == 15)
     lines = sources(schedule, last)
-    lines += array_ic(initial)
+    lines += latch_ic() + array_ic(initial)
     lines += [
         "* schedule times",
         f".param t_alternate={edge(alternate):.3f}n t_alternate_end={edge(alternate_end):.3f}n",
@@ -130,7 +141,7 @@ def read():
     start = READY_EDGE + 1
     schedule = {start: ("read", one_row, 0), start + 1: ("read", slow_row, 0), start + 2: ("read", one_row, 0)}
     lines = sources(schedule, start + 3)
-    lines += array_ic(lambda row: 0 if row == slow_row else 0xFFFF)
+    lines += latch_ic() + array_ic(lambda row: 0 if row == slow_row else 0xFFFF)
     lines += [
         "* schedule times",
         f".param t_zero={edge(start + 1):.3f}n t_one={edge(start + 2):.3f}n t_stop={edge(start + 3):.3f}n",

@@ -32,7 +32,7 @@ cl_dout13 dout13 0 10f
 cl_dout14 dout14 0 10f
 cl_dout15 dout15 0 10f
 
-.tran 100p {t_stop} 0 20p
+.tran 100p {t_stop} 0 50p
 
 * supply current over the alternating writes and reads
 .meas tran idd_avg avg i(vsup) from={t_alternate} to={t_alternate_end}
