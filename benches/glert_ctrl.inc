@@ -1,4 +1,8 @@
 * glert_ctrl in d_cosim, with bridges and kit buffers on its outputs
+* XSPICE drops the truncation tolerance to 1 when any A device is present, which makes a whole-macro
+* run several times slower; the controller's edges are breakpoints anyway, so the analog default stays
+.option xtrtol=7
+
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 .subckt glert_ctrl_io clk rst_n rep cal ready calfail code0 code1 code2 code3 vddl vss

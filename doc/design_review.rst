@@ -76,3 +76,55 @@ pending list (``signoff/pending``).
      - costs margin
      - The first whole-circuit run records its CPU time and peak memory; CI's parallelism comes from it.
      - ``make time-macro``; the record is in the datasheet's simulation section.
+
+Cases found after the plan was fixed
+------------------------------------
+
+A second reading of the plan, and the first block simulations, gave the cases below. They are kept here in the same
+form. A case that is still open stands on the pending list with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - In the PDK's models the corner named sf has the fast NMOS and the slow PMOS, and fs the slow NMOS and the
+       fast PMOS (at 1.62 V and 85 C the cell's NMOS read current is 156 uA at sf against 114 uA at ss). The corners
+       sf at 1.62 V and 85 C and fs at 1.98 V and -40 C were chosen to run the slowest RBL discharge and the
+       earliest replica crossing, so neither of those cases is run by the function and strobe_lag rows.
+     - leaves the range unverified
+     - None in the project's corners, which follow the locked limits. The slow NMOS is run hot only by the access
+       row at ss and 85 C.
+     - still open (``corner_naming`` on the pending list).
+   * - S1
+     - The code is frozen after reset. Calibrated at one supply and temperature, the macro then runs at another:
+       the delay line with a constant IBIAS changes little with VDD while the read path slows at low VDD and
+       high temperature, so a code found at 1.98 V and -40 C may strobe before the crossing at 1.62 V and 85 C.
+     - can block function
+     - Not fixed yet. A delay that tracks the read path, or a recalibration that leaves DOUT alone, would remove it.
+     - still open (``strobe_drift`` on the pending list); a bench that calibrates at one extreme and reads at the
+       other is needed.
+   * - S2
+     - The calibrated margin is one step beyond the replica's own decision time. Mismatch between the replica's
+       latch and cells and a data column's can take most of it, and no bench simulated it.
+     - can block function
+     - The ``match`` bench reads a data column and the replica at row 15 with the same drive, sample by sample.
+     - ``match`` bench (see the pending list for its row).
+   * - S3
+     - The strobe_lag row sees one point of the quantised lag at each corner, between t + step and t + 2 step, so it
+       can pass where another die or temperature misses 150 ps.
+     - costs margin
+     - Not fixed yet. The latch's own lag t and the smallest and largest step at every corner bound the lag.
+     - still open (``strobe_window`` on the pending list).
+   * - S4
+     - Calibration may run before IBIAS has settled. A slow delay line at a low IBIAS ends the search early and
+       the code is too small once IBIAS reaches its value.
+     - can block function
+     - The ports table requires IBIAS within its tolerance before RST_N rises.
+     - still open (``ibias_settling`` on the pending list): the settling time is not yet simulated with an IBIAS
+       step on glert_delay.
