@@ -2,12 +2,10 @@
 
 * bias mirror
 xnbias1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long unit, so the mirror holds with vdd
-xnbias_cap vss ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 100 ff, absorbs the kick of each switching tail
 cwire_bias ibias vss 10f $ wire estimate, 50 um along the stages
 
 * start buffer
-xstartinv start start_n vdd vss glert_delay_inv
-xtapdrive start_n tap0 vdd vss glert_delay_tapdrive
+xstartbuf start tap0 vdd vss glert_delay_buf
 
 * starved chain
 xstage1 tap0 tap1 run1 ibias vdd vss glert_delay_stage
@@ -69,74 +67,64 @@ cwire_high2 high2 vss 3f $ wire estimate, one group of 4 taps
 cwire_high3 high3 vss 3f $ wire estimate, one group of 4 taps
 
 * tap select
-* one dynamic node with a stack per tap gives every code the same path to strobe
-* the precharge takes start itself, so the node is released two gates ahead of tap0 and a code 0 strobe does not fight it
-xprecharge strobe_n start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ recharges the node while start is low
-xkeeper strobe_n sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, only replaces leakage
-xpick0 strobe_n low0 high0 tap0 vss glert_delay_pick
-xpick1 strobe_n low1 high0 tap1 vss glert_delay_pick
-xpick2 strobe_n low2 high0 tap2 vss glert_delay_pick
-xpick3 strobe_n low3 high0 tap3 vss glert_delay_pick
-xpick4 strobe_n low0 high1 tap4 vss glert_delay_pick
-xpick5 strobe_n low1 high1 tap5 vss glert_delay_pick
-xpick6 strobe_n low2 high1 tap6 vss glert_delay_pick
-xpick7 strobe_n low3 high1 tap7 vss glert_delay_pick
-xpick8 strobe_n low0 high2 tap8 vss glert_delay_pick
-xpick9 strobe_n low1 high2 tap9 vss glert_delay_pick
-xpick10 strobe_n low2 high2 tap10 vss glert_delay_pick
-xpick11 strobe_n low3 high2 tap11 vss glert_delay_pick
-xpick12 strobe_n low0 high3 tap12 vss glert_delay_pick
-xpick13 strobe_n low1 high3 tap13 vss glert_delay_pick
-xpick14 strobe_n low2 high3 tap14 vss glert_delay_pick
-xpick15 strobe_n low3 high3 tap15 vss glert_delay_pick
-cwire_select strobe_n vss 10f $ wire estimate, runs past all 16 taps
+xselect0 tap0 low0 high0 pick0_n vdd vss glert_delay_nand3
+xselect1 tap1 low1 high0 pick1_n vdd vss glert_delay_nand3
+xselect2 tap2 low2 high0 pick2_n vdd vss glert_delay_nand3
+xselect3 tap3 low3 high0 pick3_n vdd vss glert_delay_nand3
+xselect4 tap4 low0 high1 pick4_n vdd vss glert_delay_nand3
+xselect5 tap5 low1 high1 pick5_n vdd vss glert_delay_nand3
+xselect6 tap6 low2 high1 pick6_n vdd vss glert_delay_nand3
+xselect7 tap7 low3 high1 pick7_n vdd vss glert_delay_nand3
+xselect8 tap8 low0 high2 pick8_n vdd vss glert_delay_nand3
+xselect9 tap9 low1 high2 pick9_n vdd vss glert_delay_nand3
+xselect10 tap10 low2 high2 pick10_n vdd vss glert_delay_nand3
+xselect11 tap11 low3 high2 pick11_n vdd vss glert_delay_nand3
+xselect12 tap12 low0 high3 pick12_n vdd vss glert_delay_nand3
+xselect13 tap13 low1 high3 pick13_n vdd vss glert_delay_nand3
+xselect14 tap14 low2 high3 pick14_n vdd vss glert_delay_nand3
+xselect15 tap15 low3 high3 pick15_n vdd vss glert_delay_nand3
+
+* group merge
+* odd groups take their taps in reverse stack order, so the stack delay of a tap does not jump at group boundaries
+xgroup0 pick0_n pick1_n pick2_n pick3_n group0 vdd vss glert_delay_nand4
+xgroup1 pick7_n pick6_n pick5_n pick4_n group1 vdd vss glert_delay_nand4
+xgroup2 pick8_n pick9_n pick10_n pick11_n group2 vdd vss glert_delay_nand4
+xgroup3 pick15_n pick14_n pick13_n pick12_n group3 vdd vss glert_delay_nand4
+cwire_group0 group0 vss 5f $ wire estimate, 25 um to the merge gate
+cwire_group1 group1 vss 5f $ wire estimate, 25 um to the merge gate
+cwire_group2 group2 vss 5f $ wire estimate, 25 um to the merge gate
+cwire_group3 group3 vss 5f $ wire estimate, 25 um to the merge gate
+xmerge group0 group1 group2 group3 strobe_n vdd vss glert_delay_nor4
 
 * strobe driver
-xsense strobe_n sense vdd vss glert_delay_sense
-xpredrive sense strobe_p vdd vss glert_delay_predrive
-xpdrive strobe strobe_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rises into 17 latch clocks and 17 ff in about 80 ps
-xndrive strobe strobe_p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ falling edge is the reset, not timed
+xpdrive strobe strobe_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rises into 17 latch clocks and 17 fF in about 80 ps
+xndrive strobe strobe_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ falling edge is the reset, not timed
 
 .ends
 
 .subckt glert_delay_stage in out run nbias vdd vss
 * starved inverter
+* the stop switch sits under the mirror device, so a running stage shares charge with the tail node alone
 xpreset slow in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the slow node light
 xphold slow run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds a stopped stage high, minimum
 xnswitch slow in tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the shared tail node small
-xnstarve tail nbias foot vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the diode, sets the discharge current
+xnstarve tail nbias foot vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 1.2 times the diode, sets the discharge current
 xnrun foot run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, wide so the mirror source stays near vss
 * restore inverter
-* the restore is well above minimum to keep its own delay, which follows the corner and not ibias, a small part of the step
-xprestore out slow vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ trip near vdd/2, fast rising tap
-xnrestore out slow vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ trip near vdd/2
+xprestore out slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos width to lift the trip point, which still sits near 0.4 V at tt
+xnrestore out slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down limits crowbar during the ramp
 .ends
 
-.subckt glert_delay_pick node low high tap vss
-* the tap sits at the bottom, so a tap that rises while unselected never reaches the node
-xnlow node low mid1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ static, wide to speed the stack
-xnhigh mid1 high mid2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ static, wide to speed the stack
-xntap mid2 tap vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum, sets the fall of the select node
-.ends
-
-.subckt glert_delay_sense in out vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ strong pull-up trips early on the falling select node
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the falling output is the reset
-.ends
-
-.subckt glert_delay_tapdrive in out vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same as the restore inverter, so tap0 has the edge of the other taps
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the restore inverter
-.ends
-
-.subckt glert_delay_predrive in out vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset edge of the driver, not timed
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ pulls the 4 um driver gate down in about 30 ps
+.subckt glert_delay_buf in out vdd vss
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on start
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on start
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one stage and one select gate
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one stage and one select gate
 .ends
 
 .subckt glert_delay_inv in out vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced with the nmos
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code path, minimum
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code path, minimum
 .ends
 
 .subckt glert_delay_nand2 a b y vdd vss
@@ -151,4 +139,36 @@ xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static code path, settles while start is low
 xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code path, minimum
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code path, minimum
+.ends
+
+.subckt glert_delay_nand3 tap low high y vdd vss
+* the tap is the late input, so it sits next to the output
+xptap y tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rising output is the reset, minimum
+xplow y low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the output high when unselected
+xphigh y high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the output high when unselected
+xntap y tap mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the tap load light
+xnlow mid1 low mid2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, wide to speed the stack
+xnhigh mid2 high vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, wide to speed the stack
+.ends
+
+.subckt glert_delay_nand4 a b c d y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rising output is the timed edge
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rising output is the timed edge
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rising output is the timed edge
+xpd y d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rising output is the timed edge
+xna y a mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, so the stack adds little to the rising edge
+xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, so the stack adds little to the rising edge
+xnc mid2 c mid3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, so the stack adds little to the rising edge
+xnd mid3 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, so the stack adds little to the rising edge
+.ends
+
+.subckt glert_delay_nor4 a b c d y vdd vss
+xpa mid1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ four in series reset the driver within 0.3 ns
+xpb mid2 b mid1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ four in series reset the driver within 0.3 ns
+xpc mid3 c mid2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ four in series reset the driver within 0.3 ns
+xpd y d mid3 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ four in series reset the driver within 0.3 ns
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ falling output is the timed edge into the driver
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ falling output is the timed edge into the driver
+xnc y c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ falling output is the timed edge into the driver
+xnd y d vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ falling output is the timed edge into the driver
 .ends
