@@ -123,13 +123,13 @@ def macro():
     lines += [
         "* schedule times",
         f".param t_alternate={edge(alternate):.3f}n t_alternate_end={edge(alternate_end):.3f}n",
-        f".param t_row15={edge(row15):.3f}n t_stop={stop:.3f}n",
+        f".param t_stop={stop:.3f}n",
     ]
     write(HERE / "macro_stimulus.inc", lines)
     record = {
         "generator": "benches/gen_stimulus.py",
         "period_ns": PERIOD, "first_edge_ns": FIRST_EDGE, "sample_before_ns": SAMPLE_BEFORE,
-        "ready_edge": READY_EDGE, "reads": reads,
+        "ready_edge": READY_EDGE, "reads": reads, "strobe_lag_edge": row15,
         "untouched": {"row": 3, "word": initial(3), "sample_edge": first_write},
     }
     (HERE / "macro_schedule.json").write_text(json.dumps(record, indent=1) + "\n")

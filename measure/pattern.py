@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from measure.record import at, column, read_record, rises_between
+from measure.record import at, column, crossing, read_record, rises_between
 
 BITS = 16
 
@@ -41,6 +41,15 @@ def untouched_errors(record, schedule, vdd):
     return bin(sum(level << bit for bit, level in enumerate(levels)) ^ check["word"]).count("1")
 
 
+def strobe_lag(record, schedule, vdd):
+    """Time from the replica RBL falling through VDD/2 to STROBE rising through it, at the schedule's row 15 read."""
+    start = edge_time(schedule, schedule["strobe_lag_edge"])
+    stop = start + schedule["period_ns"] * 1e-9
+    rbl = crossing(record, column(record, "xrep.rbl"), vdd / 2, start, stop, rising=False)
+    strobe = crossing(record, column(record, "strobe"), vdd / 2, start, stop, rising=True)
+    return strobe - rbl
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -48,6 +57,7 @@ def main():
     record = read_record(folder / "macro_record.txt")
     print(f"errors = {read_errors(record, schedule, vdd)}")
     print(f"cal_write_bits = {untouched_errors(record, schedule, vdd)}")
+    print(f"strobe_lag_ps = {1e12 * strobe_lag(record, schedule, vdd):.1f}")
 
 
 if __name__ == "__main__":

@@ -58,3 +58,16 @@ def rises_between(record, values, level, start, stop):
     inside = (times >= start) & (times <= stop)
     trace = np.concatenate(([at(record, values, start)], values[inside], [at(record, values, stop)]))
     return bool(np.any((trace[:-1] < level) & (trace[1:] >= level)))
+
+
+def crossing(record, values, level, start, stop, rising):
+    """Time of the first crossing of level in the given direction within the window; none raises."""
+    times = record["time"]
+    if not times[0] <= start < stop <= times[-1]:
+        raise ValueError("window outside the record")
+    inside = np.flatnonzero((times >= start) & (times <= stop))
+    for first, second in zip(inside[:-1], inside[1:]):
+        low, high = values[first], values[second]
+        if (low < level <= high) if rising else (low > level >= high):
+            return float(times[first] + (level - low) * (times[second] - times[first]) / (high - low))
+    raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level:g} V between {start:g} and {stop:g} s")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.pattern import read_errors, untouched_errors
+from measure.pattern import read_errors, strobe_lag, untouched_errors
 from measure.record import read_record
 
 VDD = 1.8
@@ -93,3 +93,36 @@ def test_garbled_record_fails(tmp_path, text):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(OSError):
         read_record(tmp_path / "absent.txt")
+
+
+def lag_record(rbl_cross_ns, strobe_rise_ns, rbl_falls=True):
+    """Replica RBL ramps from VDD to 0 over 0.4 ns centred on its crossing; STROBE rises over 0.1 ns."""
+    time = np.arange(0, 40e-9, 0.02e-9)
+    centre = rbl_cross_ns * 1e-9
+    rbl = np.clip(VDD / 2 - (time - centre) * VDD / 0.4e-9, 0, VDD) if rbl_falls else np.full(time.size, VDD)
+    strobe = np.clip((time - strobe_rise_ns * 1e-9) * VDD / 0.1e-9 + VDD / 2, 0, VDD)
+    return {"time": time, "xm.xcore.xrep.rbl": rbl, "xm.strobe": strobe}
+
+
+LAG_SCHEDULE = {"period_ns": 10.0, "first_edge_ns": 5.0, "strobe_lag_edge": 1}
+
+
+def test_strobe_lag_known_answer():
+    assert strobe_lag(lag_record(16.0, 16.3), LAG_SCHEDULE, VDD) == pytest.approx(300e-12, abs=2e-12)
+    assert strobe_lag(lag_record(16.0, 16.15), LAG_SCHEDULE, VDD) == pytest.approx(150e-12, abs=2e-12)
+
+
+def test_strobe_before_crossing_is_negative():
+    assert strobe_lag(lag_record(16.3, 16.0), LAG_SCHEDULE, VDD) == pytest.approx(-300e-12, abs=2e-12)
+
+
+def test_replica_that_never_falls_fails():
+    with pytest.raises(ValueError):
+        strobe_lag(lag_record(16.0, 16.3, rbl_falls=False), LAG_SCHEDULE, VDD)
+
+
+def test_strobe_lag_needs_its_columns():
+    record = lag_record(16.0, 16.3)
+    del record["xm.strobe"]
+    with pytest.raises(KeyError):
+        strobe_lag(record, LAG_SCHEDULE, VDD)
