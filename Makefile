@@ -1,7 +1,7 @@
 RTL := rtl/glert_ctrl.sv rtl/glert_ctrl_cosim.sv
 COSIM_LIB := build/rtl/glert_ctrl_cosim.so
 GENERATED := spice/glert_core.sp benches/macro_stimulus.inc benches/macro_schedule.json benches/read_stimulus.inc
-JOBS ?= 3
+JOBS ?= 5
 CORNER ?= tt
 
 .PHONY: all build cosim generated check-generated macro test time-macro logic-reset clean-rtl clean
