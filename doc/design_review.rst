@@ -75,7 +75,9 @@ pending list (``signoff/pending``).
      - The CI time of the locked rows, with whole-circuit runs of unknown length, could exceed its budget.
      - costs margin
      - The first whole-circuit run records its CPU time and peak memory; CI's parallelism comes from it.
-     - ``make time-macro``; the record is in the datasheet's simulation section.
+     - ``make time-macro``; the record is in the datasheet's simulation section. A whole-macro run takes about
+       39 minutes with five in parallel, against the 12 minutes planned, so CI runs five at a time and the miss
+       stands on the pending list (``macro_run_time``).
 
 Cases found after the plan was fixed
 ------------------------------------
