@@ -4,23 +4,15 @@ import re
 
 import numpy as np
 
+from measure.sweep import read_table
+
 
 def read_record(path):
-    """Columns of a wrdata file by normalised name; a missing, empty or garbled file raises."""
-    with open(path) as stream:
-        lines = [line for line in stream.read().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise ValueError(f"{path}: no data")
-    names = [normalise(word) for word in lines[0].split()]
-    if names[0] != "time" or len(set(names)) != len(names):
-        raise ValueError(f"{path}: header must start with time and name each column once: {lines[0][:80]}")
-    try:
-        rows = [[float(word) for word in line.split()] for line in lines[1:]]
-    except ValueError as error:
-        raise ValueError(f"{path}: unparsed line: {error}") from None
-    if any(len(row) != len(names) for row in rows):
-        raise ValueError(f"{path}: a row has the wrong number of columns")
-    table = np.array(rows)
+    """Columns of a transient wrdata file by normalised name; a missing, empty or garbled file raises."""
+    header, table = read_table(path, scale="time")
+    names = [normalise(word) for word in header]
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: a column is named twice")
     if np.any(np.diff(table[:, 0]) < 0):
         raise ValueError(f"{path}: time runs backwards")
     return {name: table[:, column] for column, name in enumerate(names)}

@@ -3,8 +3,8 @@
 import numpy as np
 
 
-def read_sweep(path, names, scale="sweep"):
-    """The named columns of a DC sweep or transient record; a missing, empty, truncated or garbled file raises."""
+def read_table(path, scale="sweep"):
+    """Header words in lower case and the table of a record; a missing, empty, truncated or garbled file raises."""
     with open(path) as stream:
         lines = [line for line in stream.read().splitlines() if line.strip()]
     if len(lines) < 3:
@@ -22,6 +22,12 @@ def read_sweep(path, names, scale="sweep"):
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: non-finite value")
+    return header, table
+
+
+def read_sweep(path, names, scale="sweep"):
+    """The named columns of a DC sweep or transient record."""
+    header, table = read_table(path, scale)
     columns = {}
     for name in names:
         if header.count(name.lower()) != 1:
