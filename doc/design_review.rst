@@ -115,8 +115,9 @@ form. A case that is still open stands on the pending list with its reason.
      - The calibrated margin is one step beyond the replica's own decision time. Mismatch between the replica's
        latch and cells and a data column's can take most of it, and no bench simulated it.
      - can block function
-     - The ``match`` bench reads a data column and the replica at row 15 with the same drive, sample by sample.
-     - ``match`` bench (see the pending list for its row).
+     - None needed in the circuit: with 30 samples the sigma of the skew is 25.4 ps at ss and 19.5 ps at sf.
+     - ``match`` bench at ss and sf, 30 samples: rows ``replica_skew`` (sigma at most 37.5 ps, so 4 sigma stays
+       below 150 ps) and ``replica_bracket``.
    * - S3
      - The strobe_lag row sees one point of the quantised lag at each corner, between t + step and t + 2 step, so it
        can pass where another die or temperature misses 150 ps.

@@ -60,7 +60,7 @@ The datasheet (`doc/datasheet.md`) gives the ports, the timing and the simulatio
 Two commands do all the work from a clone, once the tools below are on the machine:
 
 ```
-make macro    # the whole circuit at the typical corner: calibration, checkerboard and inverse over all rows
+make macro    # the whole circuit at tt (and at 1.4 V): calibration, checkerboard and inverse over all rows
 make test     # pytest of the measurement code, then signoff run on every configuration in signoff/
 ```
 
