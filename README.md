@@ -32,21 +32,22 @@ successive approximation, adds one step of margin and raises READY.
 ## Results
 
 Figures from the transistor-level schematic (wire loads estimated, no layout drawn yet), simulated with the PDK's
-models under `signoff sim` on this revision. The CI run (`make test`) repeats every row at its corners.
+models. The macro figures at every corner come from the CI run of `make test` on a clean clone of this revision;
+the others from `signoff sim` of the bench named. CI repeats every row at its corners.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | Bits read wrong, checkerboard and inverse, tt | 0 | 0 | `signoff sim signoff/glert.toml macro --corner tt`, schematic |
-| Bits read wrong at ss and fs | 0 | 0 and 0 | macro bench at ss and fs, schematic |
+| Bits read wrong at ss, ff, sf and fs | 0 | 0 at each | macro bench at each corner, schematic |
 | Bits read wrong at 1.4 V, tt (stretch) | 0 | 0 | macro bench at tt, vdd 1.4 V, schematic |
-| Calibrated strobe after the replica crossing | 150 to 800 ps | 228 ps (tt), 397 ps (ss) | macro bench, schematic |
+| Calibrated strobe after the replica crossing | 150 to 800 ps | 228 (tt), 397 (ss), 254 (ff), 464 (sf), 286 ps (fs) | macro bench, schematic |
 | Supply current, alternating writes and reads at 100 MHz, tt | at most 300 uA | 269 uA | macro bench at tt, schematic |
 | Read access, ss, 1.62 V | at most 5.0 ns (stretch 3.5) | 2.09 ns at -40 C, 2.20 ns at 85 C | read bench at ss, schematic (the column is not drawn yet) |
 | RBL hold before the code 15 strobe, ff | at least 80% of VDD | 99.7% | leak bench at ff, schematic (the column is not drawn yet) |
 | Hold and read SNM, worst of 30 samples, 1.62 V | at least 200 mV | 544 mV (sf, -40 C) | cell bench, 5 corners at -40 and 85 C, schematic |
 | Write margin, worst of 30 samples, 1.62 V | at least 300 mV | 458 mV (fs, -40 C) | cell bench, 5 corners at -40 and 85 C, schematic |
 | Replica against data column, sigma of the decision-time skew | at most 37.5 ps | 25.4 ps (ss), 19.5 ps (sf) | match bench, 30 samples, schematic |
-| Writes issued during calibration | 0 bits changed | 0 | macro bench at tt, ss and fs, schematic |
+| Writes issued during calibration | 0 bits changed | 0 at every corner | macro bench, schematic |
 | Model's access against the transistors | within 10% | not built | pending |
 
 Rows not yet met or not yet built, and the plan's budgets that are missed, are listed in `signoff/pending`, which

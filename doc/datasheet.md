@@ -54,12 +54,12 @@ a cell). Nothing is drawn yet, so no figure comes from an extracted layout, and 
 
 | Parameter | Condition | Limit | Result | Run |
 |---|---|---|---|---|
-| Bits read wrong, checkerboard and inverse over all rows | tt, ss, fs | 0 | 0 | macro bench |
+| Bits read wrong, checkerboard and inverse over all rows | tt, ss, ff, sf, fs | 0 | 0 | macro bench |
 | Bits read wrong | tt, 1.4 V (stretch) | 0 | 0 | macro bench |
 | Read access, CLK to the last DOUT at 50% | ss, 1.62 V, -40 C / 85 C | 5.0 ns (stretch 3.5 ns) | 2.09 / 2.20 ns | read bench |
-| Calibrated strobe after the replica RBL crossing | tt / ss | 150 to 800 ps | 228 / 397 ps | macro bench |
+| Calibrated strobe after the replica RBL crossing | tt / ss / ff / sf / fs | 150 to 800 ps | 228 / 397 / 254 / 464 / 286 ps | macro bench |
 | Supply current, writes and reads alternating at 100 MHz | tt | 300 uA | 269 uA | macro bench |
-| Supply current, the same sequence | ss / tt at 1.4 V | none | 230 / 201 uA | macro bench |
+| Supply current, the same sequence | ss / ff / sf / fs / tt at 1.4 V | none | 230 / 331 / 237 / 300 / 201 uA | macro bench |
 | Lowest RBL before the code 15 strobe, selected cell 1, others 0 | ff, 1.98 V, 85 C | 80% of VDD | 99.7% | leak bench |
 | Hold and read SNM, nominal | 1.62 V, tt, 27 C | none | 653 mV | cell bench |
 | Hold and read SNM, worst of 30 samples | 1.62 V, five corners, -40 and 85 C | 200 mV | 544 mV | cell bench |
