@@ -96,7 +96,7 @@ form. A case that is still open stands on the pending list with its reason.
      - Covered by
    * - K1
      - In the PDK's models the corner named sf has the fast NMOS and the slow PMOS, and fs the slow NMOS and the
-       fast PMOS (at 1.62 V and 85 C the cell's NMOS read current is 156 uA at sf against 114 uA at ss). The corners
+       fast PMOS (the PDK's parameters_fet_sf.spice lowers the NMOS threshold by 27 mV and raises its mobility by 5%). The corners
        sf at 1.62 V and 85 C and fs at 1.98 V and -40 C were chosen to run the slowest RBL discharge and the
        earliest replica crossing, so neither of those cases is run by the function and strobe_lag rows.
      - leaves the range unverified

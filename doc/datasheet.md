@@ -104,4 +104,4 @@ The whole-circuit runs hold about 4,800 MOSFETs and run under signoff's own star
 These runs shared the machine with four other runs of the same size. The memory sets CI's parallelism to five runs
 (`JOBS` in the Makefile), which keeps the peak of a CI run near 22 GB. A whole CI run (`.ci/run` on a clean clone,
 8 cores) took 4546 s, and its five macro runs at tt, ss, ff, sf and fs took 38 to 40 minutes each. `make time-macro`
-repeats the tt run under `/usr/bin/time`.
+repeats the tt runs (1.8 V and the 1.4 V stretch point) under `/usr/bin/time`.
