@@ -1,6 +1,6 @@
 RTL := rtl/glert_ctrl.sv rtl/glert_ctrl_cosim.sv
 COSIM_LIB := build/rtl/glert_ctrl_cosim.so
-GENERATED := spice/glert_core.sp benches/macro_stimulus.inc benches/macro_schedule.json benches/read_stimulus.inc
+GENERATED := spice/glert_core.sp benches/macro_stimulus.inc benches/macro_schedule.json benches/read_stimulus.inc benches/leak_stimulus.inc
 JOBS ?= 5
 CORNER ?= tt
 

@@ -149,6 +149,12 @@ def read():
     write(HERE / "read_stimulus.inc", lines)
 
 
+def leak():
+    """Row 0 at 1 and the other rows at 0 in every column, the case in which unselected cells pull RBL down."""
+    write(HERE / "leak_stimulus.inc", array_ic(lambda row: 0xFFFF if row == 0 else 0, instance="xcore"))
+
+
 if __name__ == "__main__":
     macro()
     read()
+    leak()
