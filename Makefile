@@ -1,14 +1,16 @@
 RTL := rtl/glert_ctrl.sv rtl/glert_ctrl_cosim.sv
 COSIM_LIB := build/rtl/glert_ctrl_cosim.so
 GENERATED := spice/glert_core.sp benches/macro_stimulus.inc benches/macro_schedule.json benches/read_stimulus.inc benches/leak_stimulus.inc
-JOBS ?= 5
+CONFIGS := signoff/glert_column.toml signoff/glert.toml
+# four whole-circuit runs of 4.4 GB each fit the 24 GB machine beside the small benches
+JOBS ?= 4
 CORNER ?= tt
 
-.PHONY: all build cosim generated check-generated macro test time-macro logic-reset clean-rtl clean
+.PHONY: all build cosim layout lvs-schematics generated check-generated macro test time-macro logic-reset clean-rtl clean
 
 all: build
 
-build: cosim check-generated
+build: cosim layout check-generated
 
 cosim: $(COSIM_LIB)
 
@@ -18,6 +20,26 @@ $(COSIM_LIB): $(RTL)
 	mkdir -p build/rtl
 	ln -s ../../rtl/glert_ctrl_cosim.sv build/rtl/glert_ctrl_cosim.v
 	cd build/rtl && ngspice vlnggen -- --top-module glert_ctrl_cosim glert_ctrl_cosim.v ../../rtl/glert_ctrl.sv
+
+# the column and replica layouts; the replica is drawn last, so it stands for both
+LAYOUT_SOURCES := layout/glert_column.tcl spice/glert_bitcell.sp spice/glert_repcell.sp spice/glert_keeper_sense.sp spice/glert_wdrv.sp
+
+LVS_SCHEMATICS := $(patsubst spice/%,build/lvs/%,spice/glert_column.sp spice/glert_replica.sp spice/glert_bitcell.sp spice/glert_repcell.sp spice/glert_keeper_sense.sp spice/glert_wdrv.sp)
+
+layout: build/layout/glert_replica.gds lvs-schematics
+
+build/layout/glert_replica.gds: $(LAYOUT_SOURCES)
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/glert_column.tcl < /dev/null > magic.log
+	test -s build/layout/glert_column.gds && test -s build/layout/glert_replica.gds
+
+# LVS reference: the schematics without their wire estimates, which the drawing carries as real wiring
+lvs-schematics: $(LVS_SCHEMATICS)
+
+build/lvs/%.sp: spice/%.sp
+	mkdir -p build/lvs
+	sed -e '/^c/d' $< > $@
 
 generated:
 	python3 spice/gen_core.py
@@ -32,14 +54,15 @@ macro: build
 
 test: build
 	python3 -m pytest -q tests
-	status=0; signoff run signoff/glert.toml -j $(JOBS) || status=$$?; \
+	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=$$?; done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
-# one whole-circuit run at tt under signoff's own start-up file, timed
+# the macro bench at tt (1.8 V and the 1.4 V stretch point) under signoff's own start-up file, timed
 time-macro: build
 	mkdir -p build/time
-	/usr/bin/time -v -o build/time/macro.txt signoff sim signoff/glert.toml macro --corner tt | tee build/time/macro.log
+	/usr/bin/time -v -o build/time/macro.txt signoff sim signoff/glert.toml macro --corner tt --out build/time/signoff | tee build/time/macro.log
 	grep -E "Maximum resident|User time|Elapsed" build/time/macro.txt
+	grep -E "Transient timepoints|Total analysis time|Total elapsed time" build/time/signoff/spec/macro/*/run.log
 
 logic-reset: build/tests/glert_ctrl_reset.vvp
 	vvp -n $<

@@ -50,7 +50,7 @@ ckeep_n keep_n 0 17f
 cstrobe strobe 0 17f
 cwren wren 0 17f
 cwdone wdone 0 17f
-cq q 0 10f
+cq q 0 10f $ dout pin load
 
 xcol idle idle idle wl3 idle wl5 idle idle idle idle idle idle idle idle idle idle
 + idle idle idle rwl3 idle rwl5 idle idle idle idle idle idle idle idle idle idle

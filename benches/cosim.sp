@@ -65,6 +65,8 @@ echo "calfail_final = $&calfail_final"
 echo "cal_final = $&cal_final"
 echo "ready_ns = $&ready_ns"
 echo "ready_edge = $&ready_edge"
+* batch mode would run the .tran a second time after this block
+quit
 .endc
 
 .end

@@ -32,7 +32,8 @@ xrd_p2 rden rden_x vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 
 
 * wren also runs across the columns to the 16 write drivers
 cw_wren wren 0 17f
-xl_wren wren_load wren 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 driver enables of 1 um
+xl_wren wren_load wren 0 0 sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ 16 driver enables, 0.42 um nmos
+xl_wren_p vdd wren vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 driver enables, 1.0 um pmos
 vl_wren wren_load 0 0
 
 xdut a0 a1 a2 a3 rden wren
@@ -43,9 +44,9 @@ xdut a0 a1 a2 a3 rden wren
 
 * row loads: 17 cells and 17 fF of wire on every line
 .subckt row_load wl rwl rwlb vdd vss
-xwl vss wl vss vss sky130_fd_pr__nfet_01v8 w=20.4 l=0.15 ad=5.916 as=5.916 pd=41.38 ps=41.38 $ 34 pass gates of 0.6 um
-xrwl vss rwl vss vss sky130_fd_pr__nfet_01v8 w=34 l=0.15 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ 34 read gates of 1.0 um
-xrwlb vdd rwlb vdd vdd sky130_fd_pr__pfet_01v8 w=25.5 l=0.15 ad=7.395 as=7.395 pd=51.58 ps=51.58 $ 17 read pull-ups of 1.5 um
+xwl vss wl vss vss sky130_fd_pr__nfet_01v8 w=28.56 l=0.15 ad=8.2824 as=8.2824 pd=57.7 ps=57.7 $ 34 pass gates of 0.84 um
+xrwl vss rwl vss vss sky130_fd_pr__nfet_01v8 w=28.56 l=0.15 ad=8.2824 as=8.2824 pd=57.7 ps=57.7 $ 34 read pull-down gates of 0.84 um
+xrwlb vdd rwlb vdd vdd sky130_fd_pr__pfet_01v8 w=10.88 l=0.15 ad=3.1552 as=3.1552 pd=22.34 ps=22.34 $ 17 read pull-ups of 0.64 um
 cw_wl wl vss 17f
 cw_rwl rwl vss 17f
 cw_rwlb rwlb vss 17f
@@ -68,9 +69,10 @@ xload14 wl14 rwl14 rwlb14 vdd 0 row_load
 xload15 wl15 rwl15 rwlb15 vdd 0 row_load
 
 * keepers and write driver enables with their row wires
-xl_keep vdd keep_n vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.15 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ 17 keepers of 2.0 um
+xl_keep vdd keep_n vdd vdd sky130_fd_pr__pfet_01v8 w=14.28 l=0.15 ad=4.1412 as=4.1412 pd=29.14 ps=29.14 $ 17 keepers of 0.84 um
 cw_keep keep_n 0 17f
-xl_wdone 0 wdone 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 driver enables of 1 um
+xl_wdone 0 wdone 0 0 sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ 16 driver enables, 0.42 um nmos
+xl_wdone_p vdd wdone vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 driver enables, 1.0 um pmos
 cw_wdone wdone 0 17f
 
 .tran 100p 325n 0 20p
@@ -165,5 +167,7 @@ echo "wdone_lag_ps = $&wdone_lag_ps"
 echo "a_to_wren_ns = $&a_to_wren_ns"
 echo "idd_ua = $&idd_ua"
 echo "glitch_mv = $&glitch_mv"
+* batch mode would run the .tran a second time after this block
+quit
 .endc
 .end

@@ -42,7 +42,7 @@ xc15 vdd vdd vss idle idle_b rbl vdd vss glert_bitcell
 crbl rbl 0 8.6f
 
 xks rbl keep_n strobe q vdd vss glert_keeper_sense
-cq q 0 10f
+cq q 0 10f $ dout pin load
 
 .ic v(xc0.q)=0 v(xc0.qn)={vdd} v(xc1.q)={vdd} v(xc1.qn)=0
 .ic v(xc2.q)={vdd} v(xc2.qn)=0 v(xc3.q)={vdd} v(xc3.qn)=0 v(xc4.q)={vdd} v(xc4.qn)=0 v(xc5.q)={vdd} v(xc5.qn)=0

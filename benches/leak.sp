@@ -95,5 +95,7 @@ let lowest_each[15] = vecmin(v(xcore.xcol15.rbl) + (1 - window) * 10)
 let rbl_min_pct = 100 * vecmin(lowest_each) / vecmax(v(vdd))
 let strobe15_ns = (t_strobe - 2.5e-9) * 1e9
 print rbl_min_pct strobe15_ns
+* batch mode would run the .tran a second time after this block
+quit
 .endc
 .end

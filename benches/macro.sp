@@ -32,19 +32,24 @@ cl_dout13 dout13 0 10f
 cl_dout14 dout14 0 10f
 cl_dout15 dout15 0 10f
 
-* the print step sets the 20 ps grid of the record, on which the post finds the strobe lag
-.tran 20p {t_stop} 0 50p
+* The step is left to the truncation error, with no maximum: a fixed 50 ps cap cost three times the time
+* points. The record holds the simulator's own points, and the post interpolates between them.
+.options bypass=1
+.tran 1n {t_stop}
 
 * supply current over the alternating writes and reads
 bidd idd 0 v=-i(vsup)*1e6
 .meas tran idd_ua avg v(idd) from={t_alternate} to={t_alternate_end}
 
 .control
-save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xm.strobe) v(ready) v(xm.xcore.xrep.rbl) v(idd) v(xm.xcore.xcol0.xc3.q) v(xm.xcore.xcol1.xc3.q) v(xm.xcore.xcol2.xc3.q) v(xm.xcore.xcol3.xc3.q) v(xm.xcore.xcol4.xc3.q) v(xm.xcore.xcol5.xc3.q) v(xm.xcore.xcol6.xc3.q) v(xm.xcore.xcol7.xc3.q) v(xm.xcore.xcol8.xc3.q) v(xm.xcore.xcol9.xc3.q) v(xm.xcore.xcol10.xc3.q) v(xm.xcore.xcol11.xc3.q) v(xm.xcore.xcol12.xc3.q) v(xm.xcore.xcol13.xc3.q) v(xm.xcore.xcol14.xc3.q) v(xm.xcore.xcol15.xc3.q)
+save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xm.strobe) v(ready) v(code0) v(code1) v(code2) v(code3) v(xm.xcore.xrep.rbl) v(idd) v(xm.xcore.xcol0.xc3.q) v(xm.xcore.xcol1.xc3.q) v(xm.xcore.xcol2.xc3.q) v(xm.xcore.xcol3.xc3.q) v(xm.xcore.xcol4.xc3.q) v(xm.xcore.xcol5.xc3.q) v(xm.xcore.xcol6.xc3.q) v(xm.xcore.xcol7.xc3.q) v(xm.xcore.xcol8.xc3.q) v(xm.xcore.xcol9.xc3.q) v(xm.xcore.xcol10.xc3.q) v(xm.xcore.xcol11.xc3.q) v(xm.xcore.xcol12.xc3.q) v(xm.xcore.xcol13.xc3.q) v(xm.xcore.xcol14.xc3.q) v(xm.xcore.xcol15.xc3.q)
 run
-linearize v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xm.strobe) v(ready) v(xm.xcore.xrep.rbl) v(xm.xcore.xcol0.xc3.q) v(xm.xcore.xcol1.xc3.q) v(xm.xcore.xcol2.xc3.q) v(xm.xcore.xcol3.xc3.q) v(xm.xcore.xcol4.xc3.q) v(xm.xcore.xcol5.xc3.q) v(xm.xcore.xcol6.xc3.q) v(xm.xcore.xcol7.xc3.q) v(xm.xcore.xcol8.xc3.q) v(xm.xcore.xcol9.xc3.q) v(xm.xcore.xcol10.xc3.q) v(xm.xcore.xcol11.xc3.q) v(xm.xcore.xcol12.xc3.q) v(xm.xcore.xcol13.xc3.q) v(xm.xcore.xcol14.xc3.q) v(xm.xcore.xcol15.xc3.q)
 set wr_singlescale
 set wr_vecnames
-wrdata macro_record.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xm.strobe) v(ready) v(xm.xcore.xrep.rbl) v(xm.xcore.xcol0.xc3.q) v(xm.xcore.xcol1.xc3.q) v(xm.xcore.xcol2.xc3.q) v(xm.xcore.xcol3.xc3.q) v(xm.xcore.xcol4.xc3.q) v(xm.xcore.xcol5.xc3.q) v(xm.xcore.xcol6.xc3.q) v(xm.xcore.xcol7.xc3.q) v(xm.xcore.xcol8.xc3.q) v(xm.xcore.xcol9.xc3.q) v(xm.xcore.xcol10.xc3.q) v(xm.xcore.xcol11.xc3.q) v(xm.xcore.xcol12.xc3.q) v(xm.xcore.xcol13.xc3.q) v(xm.xcore.xcol14.xc3.q) v(xm.xcore.xcol15.xc3.q)
+wrdata macro_record.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xm.strobe) v(ready) v(code0) v(code1) v(code2) v(code3) v(xm.xcore.xrep.rbl) v(xm.xcore.xcol0.xc3.q) v(xm.xcore.xcol1.xc3.q) v(xm.xcore.xcol2.xc3.q) v(xm.xcore.xcol3.xc3.q) v(xm.xcore.xcol4.xc3.q) v(xm.xcore.xcol5.xc3.q) v(xm.xcore.xcol6.xc3.q) v(xm.xcore.xcol7.xc3.q) v(xm.xcore.xcol8.xc3.q) v(xm.xcore.xcol9.xc3.q) v(xm.xcore.xcol10.xc3.q) v(xm.xcore.xcol11.xc3.q) v(xm.xcore.xcol12.xc3.q) v(xm.xcore.xcol13.xc3.q) v(xm.xcore.xcol14.xc3.q) v(xm.xcore.xcol15.xc3.q)
+* time points and analysis time for the simulation record
+rusage all
+* batch mode would run the .tran a second time after this block
+quit
 .endc
 .end

@@ -33,7 +33,9 @@ cl_dout14 dout14 0 10f
 cl_dout15 dout15 0 10f
 
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(clk)
-.tran 100p {t_stop} 0 50p
+* step left to the truncation error, as in the macro bench
+.options bypass=1
+.tran 1n {t_stop}
 
 * clock to every data output, falling for the 0 read and rising for the 1 read
 .meas tran fall0 trig v(clk) val={vdd/2} rise=1 td={t_zero-1n} targ v(dout0) val={vdd/2} fall=1 td={t_zero}

@@ -87,26 +87,27 @@ cw_start start 0 8.6f
 xl_start 0 start 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 5 fF of delay line input
 
 * write data: one driver gate and the wire across the row each
-.subckt data_load d vss
-xg vss d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2 fF of driver input
+.subckt data_load d vdd vss
+xgn vss d vss vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.7018 as=0.7018 pd=5.42 ps=5.42 $ write driver data inverter and blb stack nmos
+xgp vdd d vdd vdd sky130_fd_pr__pfet_01v8 w=1.84 l=0.15 ad=0.5336 as=0.5336 pd=4.26 ps=4.26 $ write driver data inverter and blb restore pmos
 cw d vss 17f
 .ends
-xl_d0 d0 0 data_load
-xl_d1 d1 0 data_load
-xl_d2 d2 0 data_load
-xl_d3 d3 0 data_load
-xl_d4 d4 0 data_load
-xl_d5 d5 0 data_load
-xl_d6 d6 0 data_load
-xl_d7 d7 0 data_load
-xl_d8 d8 0 data_load
-xl_d9 d9 0 data_load
-xl_d10 d10 0 data_load
-xl_d11 d11 0 data_load
-xl_d12 d12 0 data_load
-xl_d13 d13 0 data_load
-xl_d14 d14 0 data_load
-xl_d15 d15 0 data_load
+xl_d0 d0 vdd 0 data_load
+xl_d1 d1 vdd 0 data_load
+xl_d2 d2 vdd 0 data_load
+xl_d3 d3 vdd 0 data_load
+xl_d4 d4 vdd 0 data_load
+xl_d5 d5 vdd 0 data_load
+xl_d6 d6 vdd 0 data_load
+xl_d7 d7 vdd 0 data_load
+xl_d8 d8 vdd 0 data_load
+xl_d9 d9 vdd 0 data_load
+xl_d10 d10 vdd 0 data_load
+xl_d11 d11 vdd 0 data_load
+xl_d12 d12 vdd 0 data_load
+xl_d13 d13 vdd 0 data_load
+xl_d14 d14 vdd 0 data_load
+xl_d15 d15 vdd 0 data_load
 
 * register start state: every slave holds 0, so no access is pending
 .ic v(xdut.xreg_rd.s)={vdd} v(xdut.xreg_wr.s)={vdd}
@@ -122,9 +123,9 @@ xl_d15 d15 0 data_load
 save v(vdd) v(clk) v(din0) v(rden) v(wren) v(start) v(a0) v(a1) v(a2) v(a3) i(vtim)
 + v(xdut.ckp) v(xdut.addr0_eff) v(xdec.row3) v(xdec.row12) v(xdec.row15)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
-+ v(wl0) v(wl5) v(wl6) v(wl7) v(wl8) v(wl10) v(wl11) v(wl13) v(wl14) v(wl15)
-+ v(rwl0) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl10) v(rwl11) v(rwl13) v(rwl14) v(rwl15)
-+ v(rwlb0) v(rwlb5) v(rwlb6) v(rwlb7) v(rwlb8) v(rwlb10) v(rwlb11) v(rwlb13) v(rwlb14)
++ v(wl0) v(wl1) v(wl2) v(wl3) v(wl5) v(wl6) v(wl7) v(wl8) v(wl10) v(wl11) v(wl13) v(wl14) v(wl15)
++ v(rwl0) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
++ v(rwlb0) v(rwlb5) v(rwlb6) v(rwlb7) v(rwlb8) v(rwlb10) v(rwlb11) v(rwlb12) v(rwlb13) v(rwlb14)
 run
 let supply = vecmax(v(vdd))
 let half = supply/2
@@ -228,11 +229,33 @@ foreach line rwlb0 rwlb5 rwlb6 rwlb7 rwlb8 rwlb10 rwlb11 rwlb13 rwlb14
   let glitch = (glitch + g + abs(glitch - g))/2
 end
 
+* previous row while the next enable rises
+* cycle 4 writes after a read of row 3, 6 reads after row 12, 7 writes after row 15, 12 and 14 write after rows 1 and 2
+let handover = 0
+let win = (time ge 45n) * (time le 55n)
+let g = vecmax(v(wl3)*win)
+let handover = (handover + g + abs(handover - g))/2
+let win = (time ge 65n) * (time le 75n)
+let g = vecmax(v(rwl12)*win)
+let handover = (handover + g + abs(handover - g))/2
+let g = vecmax((supply - v(rwlb12))*win)
+let handover = (handover + g + abs(handover - g))/2
+let win = (time ge 75n) * (time le 85n)
+let g = vecmax(v(wl15)*win)
+let handover = (handover + g + abs(handover - g))/2
+let win = (time ge 125n) * (time le 135n)
+let g = vecmax(v(wl1)*win)
+let handover = (handover + g + abs(handover - g))/2
+let win = (time ge 145n) * (time le 155n)
+let g = vecmax(v(wl2)*win)
+let handover = (handover + g + abs(handover - g))/2
+
 let clk_rden_ns = rden_worst*1e9
 let clk_wren_ns = wren_worst*1e9
 let clk_a_ns = a_worst*1e9
 let row_margin_ps = row_margin*1e12
 let glitch_mv = glitch*1e3
+let handover_mv = handover*1e3
 let idd_ua = idd_avg*1e6
 echo "capture_errors = $&errors"
 echo "clk_rden_ns = $&clk_rden_ns"
@@ -242,6 +265,9 @@ echo "row_margin_ps = $&row_margin_ps"
 echo "hold_din_ps = $&hold_din_ps"
 echo "hold_cal_ps = $&hold_cal_ps"
 echo "glitch_mv = $&glitch_mv"
+echo "handover_mv = $&handover_mv"
 echo "idd_ua = $&idd_ua"
+* batch mode would run the .tran a second time after this block
+quit
 .endc
 .end

@@ -74,10 +74,10 @@ pending list (``signoff/pending``).
    * - R11
      - The CI time of the locked rows, with whole-circuit runs of unknown length, could exceed its budget.
      - costs margin
-     - The first whole-circuit run records its CPU time and peak memory; CI's parallelism comes from it.
-     - ``make time-macro``; the record is in the datasheet's simulation section. A whole-macro run takes about
-       39 minutes with five in parallel, against the 12 minutes planned, so CI runs five at a time and the miss
-       stands on the pending list (``macro_run_time``).
+     - The first whole-circuit run records its CPU time and peak memory; CI's parallelism comes from it. The
+       whole-circuit decks end their control block with ``quit`` (they had run their transient twice), and leave
+       the time step to the truncation error.
+     - ``make time-macro``; the record is in the datasheet's simulation section.
 
 Cases found after the plan was fixed
 ------------------------------------
@@ -131,3 +131,56 @@ form. A case that is still open stands on the pending list with its reason.
      - The ports table requires IBIAS within its tolerance before RST_N rises.
      - still open (``ibias_settling`` on the pending list): the settling time is not yet simulated with an IBIAS
        step on glert_delay.
+
+Second round, on the first whole circuit
+----------------------------------------
+
+The landed first circuit was reviewed again, with runs at corners and crossings, by a reviewer who had only the
+specification and the revised plan. The cases are kept in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The PDK names its skewed corners PMOS first, so the corners sf at 1.62 V, 85 C and fs at 1.98 V, -40 C ran
+       the fast NMOS hot and the slow NMOS cold, and neither the slowest discharge nor the earliest crossing (K1).
+     - leaves the range unverified
+     - sf runs at 1.98 V, -40 C (earliest replica crossing, weakest keeper restore) and fs at 1.62 V, 85 C (slowest
+       RBL discharge, hardest write). The replica rows that mean the slow NMOS run at ss and fs.
+     - function and strobe_lag at all five corners; ``replica_skew`` and ``replica_bracket`` at ss and fs.
+   * - D6
+     - Five whole-circuit runs at 4.4 GB exceed the 20 GB peak, and a whole-macro run of 39 minutes makes CI miss
+       its time on a two-core machine.
+     - blocks rows
+     - At most four runs in flight (``JOBS = 4``). The decks that started their transient from a control block
+       ran it a second time in batch mode; they now end the block with ``quit``. The macro and read decks leave
+       the step to the truncation error (no 50 ps maximum) with device bypass, and the post interpolates the
+       simulator's own points.
+     - the datasheet's simulation record; the CI time that ``.ci/run`` prints.
+   * - D7
+     - Every whole-macro run logged "redefinition of .subckt glert_keeper_sense, ignored", so a schematic copy could
+       stand in for an extracted block unseen.
+     - can block function
+     - The bench's cell file holds the keeper and sense latch once under each schematic column that uses it, and
+       both copies come from the same schematic, so no other netlist stands in today. An extracted column is
+       flat and holds no subcircuit. A run with the columns extracted names their inner nets in the flat form
+       (``xm.xcore.xcol0.xc3_q``), and an initial condition on a net that does not exist stops ngspice with an
+       error, so such a run cannot complete on a schematic column.
+     - open until the macro runs the extracted columns (``column_in_macro`` and ``subckt_redefinition`` on the
+       pending list). The extracted macro run at tt completed with the flat names and logged no redefinition.
+   * - L1
+     - The first drawn column put every block in one row of devices (68.8 um2 a cell). RBL carried 22 fF and BL and
+       BLB 23 fF against the 8.6 fF estimate, the sense latch's inner clock took 300 ps to fall at fs, and the
+       macro at tt drew 513 uA against 300 uA.
+     - blocks rows
+     - The cell was redrawn in five chains of shared diffusion (18.9 um2) and the periphery in NMOS and PMOS rows
+       one cell wide. RBL carries 18.7 fF, BL 14.4 fF and BLB 12.0 fF, the match bench at fs holds (sigma 32.5 ps),
+       but the macro at tt still draws 378 uA with the extracted columns.
+     - ``signoff/glert_column.toml`` (DRC, LVS, extraction, RWL to RBL); the extracted macro run in the datasheet.
+       Open: ``column_in_macro`` on the pending list.

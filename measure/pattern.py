@@ -41,6 +41,12 @@ def untouched_errors(record, schedule, vdd):
     return bin(sum(level << bit for bit, level in enumerate(levels)) ^ check["word"]).count("1")
 
 
+def calibrated_code(record, schedule, vdd):
+    """The controller's code at the first read of the schedule, CODE[3] the most significant bit."""
+    time = edge_time(schedule, schedule["reads"][0]["edge"])
+    return sum((at(record, column(record, f"code{bit}"), time) > vdd / 2) << bit for bit in range(4))
+
+
 def strobe_lag(record, schedule, vdd):
     """Time from the replica RBL falling through VDD/2 to STROBE rising through it, at the schedule's row 15 read."""
     start = edge_time(schedule, schedule["strobe_lag_edge"])
@@ -58,6 +64,7 @@ def main():
     print(f"errors = {read_errors(record, schedule, vdd)}")
     print(f"cal_write_bits = {untouched_errors(record, schedule, vdd)}")
     print(f"strobe_lag_ps = {1e12 * strobe_lag(record, schedule, vdd):.1f}")
+    print(f"code = {calibrated_code(record, schedule, vdd)}")
 
 
 if __name__ == "__main__":

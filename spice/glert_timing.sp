@@ -30,16 +30,16 @@ xreg_wr wr_eff wr_q ckp ckn vdd vss glert_timing_dff wn=0.42 wp=0.84 $ one phase
 * address
 xaddr0 addr0 addr0_n vdd vss glert_timing_inv wn=0.42 wp=0.84 $ one gate input
 xaddr0_cal addr0_n cal_n addr0_eff vdd vss glert_timing_nand2 wn=0.84 wp=0.84 $ one register input
-xreg_a0 addr0_eff a0 ckp ckn vdd vss glert_timing_dff wn=1.2 wp=2.4 $ predecoder inputs and 8.6 fF
+xreg_a0 addr0_eff a0 ckp ckn vdd vss glert_timing_dff wn=1.5 wp=2.8 wm=0.84 wt=0.84 $ predecoder inputs and 8.6 fF; wide slave for the deselect path
 xaddr1 addr1 addr1_n vdd vss glert_timing_inv wn=0.42 wp=0.84 $ one gate input
 xaddr1_cal addr1_n cal_n addr1_eff vdd vss glert_timing_nand2 wn=0.84 wp=0.84 $ one register input
-xreg_a1 addr1_eff a1 ckp ckn vdd vss glert_timing_dff wn=1.2 wp=2.4 $ predecoder inputs and 8.6 fF
+xreg_a1 addr1_eff a1 ckp ckn vdd vss glert_timing_dff wn=1.5 wp=2.8 wm=0.84 wt=0.84 $ predecoder inputs and 8.6 fF; wide slave for the deselect path
 xaddr2 addr2 addr2_n vdd vss glert_timing_inv wn=0.42 wp=0.84 $ one gate input
 xaddr2_cal addr2_n cal_n addr2_eff vdd vss glert_timing_nand2 wn=0.84 wp=0.84 $ one register input
-xreg_a2 addr2_eff a2 ckp ckn vdd vss glert_timing_dff wn=1.2 wp=2.4 $ predecoder inputs and 8.6 fF
+xreg_a2 addr2_eff a2 ckp ckn vdd vss glert_timing_dff wn=1.5 wp=2.8 wm=0.84 wt=0.84 $ predecoder inputs and 8.6 fF; wide slave for the deselect path
 xaddr3 addr3 addr3_n vdd vss glert_timing_inv wn=0.42 wp=0.84 $ one gate input
 xaddr3_cal addr3_n cal_n addr3_eff vdd vss glert_timing_nand2 wn=0.84 wp=0.84 $ one register input
-xreg_a3 addr3_eff a3 ckp ckn vdd vss glert_timing_dff wn=1.2 wp=2.4 $ predecoder inputs and 8.6 fF
+xreg_a3 addr3_eff a3 ckp ckn vdd vss glert_timing_dff wn=1.5 wp=2.8 wm=0.84 wt=0.84 $ predecoder inputs and 8.6 fF; wide slave for the deselect path
 
 * write data
 xreg_d0 din0 d0 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driver and 17 fF
@@ -60,38 +60,36 @@ xreg_d14 din14 d14 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driv
 xreg_d15 din15 d15 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driver and 17 fF
 
 * phase delay
-* The enables must not rise before the previous row has turned off in the decoder. Six stages
-* put them within 10 ps of that point at ss cold, which sets CLK to RDEN.
+* The enables must not rise before the previous row has turned off in the decoder. With the wide
+* slave in the address registers four stages are enough, which sets CLK to RDEN.
 xdly1 ckp dly1 vdd vss glert_timing_inv wn=0.42 wp=0.84 $ delay stage
 xdly2 dly1 dly2 vdd vss glert_timing_inv wn=0.42 wp=0.84 $ delay stage
 xdly3 dly2 dly3 vdd vss glert_timing_inv wn=0.42 wp=0.84 $ delay stage
-xdly4 dly3 dly4 vdd vss glert_timing_inv wn=0.42 wp=0.84 $ delay stage
-xdly5 dly4 dly5 vdd vss glert_timing_inv wn=0.42 wp=0.84 $ delay stage
-xdly6 dly5 clkd vdd vss glert_timing_inv wn=1.0 wp=2.0 $ three phase gates
+xdly4 dly3 clkd vdd vss glert_timing_inv wn=1.0 wp=2.0 $ three phase gates
 
 * phase gates
-xrden1 clkd rd_q rden_n vdd vss glert_timing_nand2 wn=2.0 wp=2.0 $ rden driver input
-xrden2 rden_n rden vdd vss glert_timing_inv wn=2.5 wp=8.0 $ 17 row gate pairs and wire
+xrden1 clkd rd_q rden_n vdd vss glert_timing_nand2 wn=1.5 wp=1.5 $ rden driver input
+xrden2 rden_n rden vdd vss glert_timing_inv wn=1.5 wp=5.0 $ 17 read gates, keeper enable and wire
 xwren1 clkd wr_q wren_n vdd vss glert_timing_nand2 wn=2.0 wp=2.0 $ wren driver input
 xwren2 wren_n wren vdd vss glert_timing_inv wn=2.5 wp=7.0 $ 17 row gates, 16 drivers and wire
 xstart1 clkd rd_q start_n vdd vss glert_timing_nand2 wn=0.84 wp=0.84 $ start driver input
 xstart2 start_n start vdd vss glert_timing_inv wn=0.84 wp=2.0 $ delay line input and wire
 .ends
 
-.subckt glert_timing_dff d q ckp ckn vdd vss wn=0.84 wp=1.68
+.subckt glert_timing_dff d q ckp ckn vdd vss wn=0.84 wp=1.68 wm=0.42 wt=0.42
 * master, open while the clock is low
 xmtn d ckn m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock load
 xmtp d ckp m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock load
-xmn mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the slave gate
-xmp mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the slave gate
+xmn mb m vss vss sky130_fd_pr__nfet_01v8 w={wm} l=0.15 ad={wm*0.29} as={wm*0.29} pd={2*(wm+0.29)} ps={2*(wm+0.29)} $ drives the slave, set by the instance
+xmp mb m vdd vdd sky130_fd_pr__pfet_01v8 w={2*wm} l=0.15 ad={2*wm*0.29} as={2*wm*0.29} pd={2*(2*wm+0.29)} ps={2*(2*wm+0.29)} $ drives the slave, set by the instance
 xmfn1 m ckp mfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback, off while open
 xmfn2 mfn mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum feedback
 xmfp1 m ckn mfp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback, off while open
 xmfp2 mfp mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum feedback
 
 * slave, open while the clock is high
-xstn mb ckp s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock load
-xstp mb ckn s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clock load
+xstn mb ckp s vss sky130_fd_pr__nfet_01v8 w={wt} l=0.15 ad={wt*0.29} as={wt*0.29} pd={2*(wt+0.29)} ps={2*(wt+0.29)} $ set by the instance
+xstp mb ckn s vdd sky130_fd_pr__pfet_01v8 w={wt} l=0.15 ad={wt*0.29} as={wt*0.29} pd={2*(wt+0.29)} ps={2*(wt+0.29)} $ set by the instance
 xsn q s vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ output load, set by the instance
 xsp q s vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ output load, set by the instance
 xsfn1 s ckn sfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback, off while open

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.pattern import read_errors, strobe_lag, untouched_errors
+from measure.pattern import calibrated_code, read_errors, strobe_lag, untouched_errors
 from measure.record import read_record
 
 VDD = 1.8
@@ -126,3 +126,26 @@ def test_strobe_lag_needs_its_columns():
     del record["xm.strobe"]
     with pytest.raises(KeyError):
         strobe_lag(record, LAG_SCHEDULE, VDD)
+
+
+def code_record(code):
+    time = np.arange(0, 40e-9, 0.5e-9)
+    return {"time": time} | {f"code{bit}": np.full(time.size, VDD * ((code >> bit) & 1)) for bit in range(4)}
+
+
+def test_calibrated_code_bit_order():
+    assert calibrated_code(code_record(3), SCHEDULE, VDD) == 3
+    assert calibrated_code(code_record(12), SCHEDULE, VDD) == 12
+
+
+def test_calibrated_code_is_taken_at_the_first_read():
+    record = code_record(5)
+    record["code1"][record["time"] >= 20e-9] = VDD
+    assert calibrated_code(record, SCHEDULE, VDD) == 5
+
+
+def test_calibrated_code_needs_every_bit():
+    record = code_record(3)
+    del record["code2"]
+    with pytest.raises(KeyError):
+        calibrated_code(record, SCHEDULE, VDD)

@@ -1,0 +1,180 @@
+#!/usr/bin/env python3
+"""Drift bench: the read path and the delay line at the four supply and temperature extremes of one corner.
+
+Runs under signoff as a command bench. Each extreme gets three decks, written into $SIGNOFF_DIR after the corner's
+header and cells: benches/drift_read.inc (timing, decoder, delay line and replica: CLK to START and the replica's
+crossing), benches/drift_latch.inc (the replica latch's decision lag) and benches/drift_delay.inc (strobe at every
+code, IBIAS nominal and 15% off both ways). CLK falls 5 ns after it rises (100 MHz, 50% duty). The figures come
+from measure.drift and are printed as name = value.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.drift import Extreme, found_code, judge, worst  # noqa: E402
+
+EXTREMES = (("1v62_m40", 1.62, -40), ("1v62_85", 1.62, 85), ("1v98_m40", 1.98, -40), ("1v98_85", 1.98, 85))
+TOLERANCE = 0.15
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+START_HIGH = (1.2e-9, 0.4e-9)
+START_LOW = 2e-9
+HALF_PERIOD = 5e-9
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"drift: {name} is not set; run under signoff")
+    return value
+
+
+def start_stimulus(vdd):
+    """START stays high 1.2 ns plus 0.4 ns a code, low 2 ns; the code changes in the middle of the low phase."""
+    edge = 100e-12
+    start = [(0.0, 0.0)]
+    codes = [[(0.0, 0.0)] for _ in range(4)]
+    rise = 1e-9
+    for code in range(16):
+        fall = rise + START_HIGH[0] + START_HIGH[1] * code
+        start += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
+        change = fall + START_LOW / 2
+        for bit in range(4):
+            old = vdd * ((code >> bit) & 1)
+            new = vdd * (((code + 1) >> bit) & 1) if code < 15 else old
+            codes[bit] += [(change, old), (change + edge, new)]
+        rise = fall + START_LOW
+    stop = rise
+
+    def pwl(points):
+        return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
+
+    lines = [f"vstart start_src 0 {pwl(start)}"]
+    lines += [f"vcode{bit} code{bit}_src 0 {pwl(codes[bit])}" for bit in range(4)]
+    lines.append(f".csparam stop_time={stop:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def latch_state(netlist):
+    """.ic of the replica latch at 1; a drawn replica is extracted flat, so its latch nodes are xks_NAME."""
+    text = pathlib.Path(netlist).read_text()
+    match = re.search(r"^\.subckt glert_replica .*?^\.ends", text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise SystemExit("drift: no glert_replica in the cells")
+    joint = "_" if re.search(r"\bxks_master\b", match[0]) else "."
+    nodes = [f"xrep.xks{joint}master", f"xrep.xks{joint}master_n", f"xrep.xks{joint}slave"]
+    for node in nodes:
+        if node.split(".", 1)[1] not in match[0] and joint == "_":
+            raise SystemExit(f"drift: the replica has no node {node}")
+    return f".ic v({nodes[0]})={{vdd}} v({nodes[1]})=0 v({nodes[2]})=0 v(rep)={{vdd}}\n"
+
+
+def write_deck(folder, name, title, vdd, temp, lines, body):
+    path = folder / f"{name}.sp"
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    text = (f"{title}\n.include {header}\n.include {netlist}\n.temp {temp}\n.param vdd={vdd}\n"
+            f"{lines}.include {ROOT / 'benches' / body}\n.end\n")
+    path.write_text(text)
+    return path
+
+
+def simulate(folder, path):
+    """Runs one deck; the output goes to NAME.log; an ngspice failure stops the bench."""
+    log = path.with_suffix(".log")
+    with open(log, "w") as stream:
+        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if status.returncode != 0:
+        raise SystemExit(f"drift: ngspice failed on {path.name} (exit {status.returncode}), see {log}")
+    for marker in ("Error", "error:", "Timestep too small", "doAnalyses"):
+        if marker in text:
+            raise SystemExit(f"drift: '{marker}' in {log}")
+    return text
+
+
+def figure(text, name, log):
+    found = re.findall(rf"^{name} = (\S+)$", text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise SystemExit(f"drift: {len(found)} values of {name} in {log}")
+    return float(found[0])
+
+
+def read_path(folder, label, vdd, temp, ibias):
+    values = {}
+    state = latch_state(environment("SIGNOFF_NETLIST"))
+    path = write_deck(folder, f"read_{label}", f"glert drift read path, {label}", vdd, temp,
+                      f".param ibias={ibias:.6g}\n" + state, "drift_read.inc")
+    text = simulate(folder, path)
+    for name in ("clk_to_start_ns", "clk_to_rden_ns", "clk_to_rwl_ns", "crossing_ns", "strobe0_ns"):
+        values[name] = figure(text, name, path.with_suffix(".log"))
+
+    path = write_deck(folder, f"latch_{label}", f"glert drift latch lag, {label}", vdd, temp, state, "drift_latch.inc")
+    text = simulate(folder, path)
+    for name in ("latch_lag_ps", "bracket_errors"):
+        values[name] = figure(text, name, path.with_suffix(".log"))
+    if values["bracket_errors"] != 0:
+        raise SystemExit(f"drift: the latch search at {label} did not bracket the decision")
+    return values
+
+
+def delay_line(folder, label, vdd, temp, currents):
+    lines = "".join(f".csparam ibias_{name}={value:.6g}\n" for name, value in currents.items())
+    path = write_deck(folder, f"delay_{label}", f"glert drift delay line, {label}", vdd, temp,
+                      lines + start_stimulus(vdd), "drift_delay.inc")
+    text = simulate(folder, path)
+    rows = re.findall(r"^strobe_times (.*)$", text, flags=re.MULTILINE)
+    if len(rows) != len(currents):
+        raise SystemExit(f"drift: {len(rows)} strobe records at {label}, not {len(currents)}")
+    strobes = []
+    for row in rows:
+        try:
+            words = [float(word) for word in row.split()]
+        except ValueError:
+            raise SystemExit(f"drift: unparsed strobe record at {label}: {row}") from None
+        if len(words) != 20 or words[2] != 16 or words[3] != 16:
+            raise SystemExit(f"drift: strobe record at {label} has {len(words)} words, edges {words[2:4]}: {row}")
+        strobes.append(tuple(words[4:]))
+    return strobes
+
+
+def main():
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    nominal = float(os.environ.get("SIGNOFF_IBIAS") or 10e-6)
+    currents = {"low": nominal * (1 - TOLERANCE), "nominal": nominal, "high": nominal * (1 + TOLERANCE)}
+
+    sets = {name: [] for name in currents}
+    for label, vdd, temp in EXTREMES:
+        read = read_path(folder, label, vdd, temp, nominal)
+        strobes = delay_line(folder, label, vdd, temp, currents)
+        for name, times in zip(currents, strobes):
+            fall = HALF_PERIOD - read["clk_to_start_ns"] * 1e-9
+            sets[name].append(Extreme(label, read["crossing_ns"] * 1e-9, read["latch_lag_ps"] * 1e-12, times, fall))
+        nominal_set = sets["nominal"][-1]
+        steps = nominal_set.steps
+        print(f"crossing_ns_{label} = {read['crossing_ns']:.4f}")
+        print(f"latch_lag_ps_{label} = {read['latch_lag_ps']:.1f}")
+        print(f"clk_to_start_ns_{label} = {read['clk_to_start_ns']:.4f}")
+        print(f"rden_to_rwl_ns_{label} = {read['clk_to_rwl_ns'] - read['clk_to_rden_ns']:.4f}")
+        print(f"t0_ns_{label} = {nominal_set.strobes[0] * 1e9:.4f}")
+        print(f"t0_start_check_ns_{label} = {read['strobe0_ns']:.4f}")
+        print(f"step_min_ps_{label} = {min(steps) * 1e12:.1f}")
+        print(f"step_max_ps_{label} = {max(steps) * 1e12:.1f}")
+        print(f"code_{label} = {found_code(nominal_set)}")
+
+    judged = {name: judge(extremes) for name, extremes in sets.items()}
+    for name, figures in judged.items():
+        for key in ("window_low_ps", "window_high_ps", "lag_low_ps", "lag_high_ps", "drift_ps"):
+            print(f"{key}_ibias_{name} = {figures[key]:.1f}")
+    for key, value in worst(list(judged.values())).items():
+        print(f"{key} = {value:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -79,11 +79,27 @@ Block benches at the corner named, each block loaded by its next stage (schemati
 
 | Step | tt | ss, -40 C | ss, 85 C | Budget at ss |
 |---|---|---|---|---|
-| CLK at the pin to RDEN (timing bench) | 0.45 ns | 0.65 ns | 0.64 ns | 0.45 ns |
-| RDEN to RWL at 50% (decoder bench) | 0.18 ns | 0.27 ns | 0.26 ns | 0.55 ns |
+| CLK at the pin to RDEN (timing bench) | 0.37 ns | 0.54 ns | 0.53 ns | 0.45 ns |
+| RDEN to RWL at 50% (decoder bench) | 0.17 ns | 0.24 ns | 0.24 ns | 0.55 ns |
 | RWL to RBL at VDD/2 (column bench) | 0.30 ns | | 0.49 ns | 0.65 ns |
 | STROBE to DOUT at 50% (keeper_sense bench) | | 0.23 to 0.25 ns | 0.23 to 0.25 ns | 0.35 ns |
 | Keeper restore to 0.95 VDD (column bench) | | 1.12 ns | | 2 ns |
+
+CLK to RDEN at ss misses its budget. The newly addressed row gate settles 0.72 to 0.77 ns after CLK at ss, -40 C,
+after RDEN, so the RWL of a read follows the row select rather than RDEN there, and RDEN to RWL from the decoder
+bench does not include it.
+
+The block benches draw the following supply currents with writes and reads alternating at 100 MHz (idd_ua from
+`signoff sim signoff/glert.toml timing --corner C` and `decoder --corner C`, schematic). The timing bench has the
+timing block on its own supply with the decoder as its load, and the decoder bench has the decoder with its row,
+keeper and write driver loads.
+
+| Block | tt | ss | ff | sf | fs | Budget at tt |
+|---|---|---|---|---|---|---|
+| glert_timing (timing bench) | 73.0 uA | 63.2 uA | 87.1 uA | 78.6 uA | 67.9 uA | 55 uA |
+| glert_decoder (decoder bench) | 36.1 uA | 30.9 uA | 47.2 uA | 39.2 uA | 33.9 uA | 30 uA |
+
+Both blocks miss their budgets at tt, and the misses are listed as open.
 
 The delay line (delay bench) gives T0 of 0.36 ns at tt and 0.56 ns at ss, and steps of 217 to 258 ps at tt, 290 to
 329 ps at ss, 211 to 245 ps at ff, 230 to 271 ps at sf and 207 to 247 ps at fs. The steps at ss exceed the 280 ps
@@ -105,3 +121,146 @@ These runs shared the machine with four other runs of the same size. The memory 
 (`JOBS` in the Makefile), which keeps the peak of a CI run near 22 GB. A whole CI run (`.ci/run` on a clean clone,
 8 cores) took 4546 s, and its five macro runs at tt, ss, ff, sf and fs took 38 to 40 minutes each. `make time-macro`
 repeats the tt runs (1.8 V and the 1.4 V stretch point) under `/usr/bin/time`.
+
+## Layout
+
+The data column (glert_column) and the replica column (glert_replica) are drawn by one Magic script,
+`layout/glert_column.tcl`, from the PDK's device generators under the ordinary logic rules. `make layout` writes
+their GDS to build/layout. The cell is drawn once and tiled 16 times in one orientation, so every read port meets
+RBL with the same geometry, and the replica cell is the same drawing with its tie and its shorted pass gates.
+
+In the cell the devices are turned so that their gates run along the row, and the eleven devices form five columns,
+each a chain of shared diffusion: the pass gates, the core pull-downs, the core pull-ups, the read pull-up and the read
+pull-down. One poly line carries QN through both core devices of the first inverter and the middle devices of both
+read stacks. The pull-ups and the read pull-up sit in an n-well on VDDC that runs through the whole column, and every
+cell has its own n-tap and two p-taps. The column nets (BL, BLB, VSS, VDDC, RBL) run vertically in metal2 and the row
+lines (WL, RWL, RWLB) horizontally in metal3. The generators' diffusion contacts carry local interconnect only, and
+metal1 is added where a contact must reach metal2, which keeps Q, QN and the bit lines free of metal1 strips.
+
+The keeper and sense latch are drawn in six rows below the array (slave stage, clock inverters, master stage, each as
+an NMOS row and a PMOS row whose gates lie one above the other), and the write driver in four rows above it. Each row
+is one cell wide: a 0.6 um slot grid with the shared net of two devices in the slot between them, gates and slots on
+metal2 tracks, and metal3 lines joining the rows. Every periphery device is on VDD. `doc/plots/column_layout.png`
+shows the column (write driver at the top, keeper and sense latch at the bottom) and one cell six times larger.
+
+| Cell | Size | Area | Area per bit |
+|---|---|---|---|
+| glert_bitcell (also glert_repcell) | 7.79 x 2.43 um | 18.9 um2 | 18.9 um2 |
+| glert_column, 16 cells, keeper, sense latch, write driver | 7.79 x 82.4 um | 642.0 um2 | 40.1 um2 |
+| glert_replica, 16 tied cells, keeper, sense latch | 7.79 x 62.2 um | 484.5 um2 | |
+
+The areas are signoff's figures (CELL.area_um2, the bounding box including the implants) from `signoff run
+signoff/glert_column.toml` on this revision. The cells are tiled at a 2.32 um pitch. For comparison, OpenRAM's 1 kB
+SKY130 macro takes 23.3 um2 a bit, SRAM22's 64 x 32 macro 33.6 um2 a bit, and a 16 x 16 flip-flop register file
+39 um2 a bit in its cells alone. The GLERT cell carries eleven devices against the six of those macros' cells, and
+its column of 16 words spends more than half of its area on the periphery.
+
+Both columns pass DRC in the kit's KLayout deck and in Magic's full rules, and LVS (netgen, sizes within 1%), and are
+extracted with capacitance only. Wiring capacitance of the extracted data column (sum of every capacitor on the net,
+`signoff extract signoff/glert_column.toml`), against the 8.6 fF that the schematic's estimate gives BL, BLB and RBL:
+
+| Net | Wiring |
+|---|---|
+| RBL (replica RBL) | 18.7 fF (17.8 fF) |
+| BL, BLB | 14.4 fF, 12.0 fF |
+| Q, QN of a cell | 1.2 fF, 1.6 fF |
+| sense latch clocks (inverted, true) | 9.9 fF, 4.8 fF |
+| master latch (in, out), slave latch, DOUT | 5.1 fF, 5.9 fF, 4.4 fF, 3.4 fF |
+| write enable (true, inverted), inverted data | 6.1 fF, 4.1 fF, 5.1 fF |
+
+RWL to RBL at VDD/2, reading a stored 0 (column bench, extracted column, `signoff run signoff/glert_column.toml`):
+
+| Corner | -40 C | 85 C | Budget |
+|---|---|---|---|
+| tt, 1.80 V | 0.304 ns | 0.413 ns | |
+| ss, 1.62 V | 0.427 ns | 0.591 ns | 0.65 ns at ss |
+| ff, 1.98 V | 0.229 ns | 0.304 ns | |
+
+The same bench reads and writes without error at every corner, and the keeper restores RBL to 0.95 VDD in 1.36 ns at
+ss, -40 C against the 2 ns budget. The macro, read, leak, match and column benches of `signoff/glert.toml` simulate
+both columns from their extraction; the access, strobe and supply figures above were taken on the schematic before
+the columns were drawn and are not yet repeated on this layout.
+
+## Crossings
+
+The corners pair process with one supply and one temperature. Each block's shortest bench was also run once at the
+crossings that the supply and temperature ranges allow: slow process hot, fast process cold and hot at the low
+supply, and the typical corner with every wire estimate 20% higher. `make crossings` runs them through
+`benches/crossings.py`, two simulations at a time, and writes build/crossings/crossings.md. The slow and fast
+points are `signoff sim signoff/glert.toml BENCH --corner ss --at vdd=1.62 --at temp=85` and its like. For the wire
+point the script writes copies of spice/*.sp and of the bench decks into build/crossings, with every plain
+capacitor times 1.2 except the DOUT pin load, and a configuration that points the schematics and decks at them.
+A plain capacitor in this project is always a wire or load estimate. The delay bench's 68 fF strobe load, of which
+51 fF stands for sense-latch gates, is scaled whole. A drawn block is simulated from its extraction and keeps its
+extracted capacitance.
+
+The runs were made on this revision: glert_bitcell, glert_keeper_sense and glert_wdrv as committed, glert_decoder
+with the 3.0 um predecoder PMOS, and glert_column extracted from its drawn layout (build/layout/glert_column.gds).
+The column's figures therefore come from the extracted layout, and all others from the schematic. The cell bench
+runs 30 fixed-seed mismatch samples at each point, so its figures are the range of the samples. At the wire point
+the cell bench keeps its rows' own 1.62 V at -40 and 85 C. Every row on the cell, column, keeper_sense, wdrv,
+decoder and timing benches was met at every point (3, 2, 1, 1, 4 and 6 rows).
+
+| Figure | ss, 1.62 V, 85 C | ff, 1.62 V, -40 C | ff, 1.62 V, 85 C | tt, 1.8 V, 27 C, wires x 1.2 |
+|---|---|---|---|---|
+| cell: hold and read SNM (mV) | 618.6 to 660.2 | 620.8 to 667.7 | 586.9 to 625.8 | 603.9 to 675.7 |
+| cell: write margin (mV) | 525.8 to 640.2 | 575 to 685 | 569.2 to 682.2 | 544.1 to 660.9 |
+| column: RWL to RBL at VDD/2, reading 0 (ns) | 0.6685 | 0.3351 | 0.4559 | 0.4118 |
+| column: keeper restore to 0.95 VDD (ns) | 1.376 | 1.065 | 0.9903 | 1.029 |
+| column: lowest written 1 at the end of the last write (V) | 1.585 | 1.588 | 1.589 | 1.766 |
+| column: errors (read 0, 1 after 0, 1, data written and held) | 0 | 0 | 0 | 0 |
+| keeper_sense: RWL to RBL at VDD/2 (ns) | 0.5583 | 0.2711 | 0.3757 | 0.3485 |
+| keeper_sense: STROBE to DOUT falling / rising (ns) | 0.2527 / 0.1902 | 0.162 / 0.1277 | 0.1671 / 0.1267 | 0.168 / 0.1284 |
+| keeper_sense: keeper restore to 0.95 VDD (ns) | 1.19 | 0.8883 | 0.8513 | 0.9111 |
+| keeper_sense: latch lag t after the RBL crossing (ps) | 87.33 | 47.75 | 40.54 | 43 |
+| keeper_sense: DOUT hold errors | 0 | 0 | 0 | 0 |
+| wdrv: WREN to BL / BLB at 10% of VDD (ns) | 0.323 / 0.3173 | 0.212 / 0.2072 | 0.2281 / 0.2228 | 0.2276 / 0.223 |
+| wdrv: WL to cell flip, 0 / 1 (ns) | 0.04936 / 0.1029 | 0.03663 / 0.07147 | 0.03998 / 0.073 | 0.03747 / 0.07161 |
+| wdrv: lowest BL / BLB (mV) | 0.001419 / 0.001432 | 2.72e-05 / 4.955e-05 | 0.03298 / 0.03294 | 0.0003443 / 0.000357 |
+| wdrv: write errors | 0 | 0 | 0 | 0 |
+| decoder: RDEN to RWL, slowest / fastest row (ns) | 0.2628 / 0.2619 | 0.1883 / 0.1878 | 0.1914 / 0.1911 | 0.1887 / 0.188 |
+| decoder: WREN to WL, slowest row (ns) | 0.4071 | 0.2627 | 0.2605 | 0.2519 |
+| decoder: WREN to WDONE (ns) | 0.5352 | 0.3987 | 0.3807 | 0.3888 |
+| decoder: WDONE after the last WL is off (ps) | 154.6 | 123.6 | 104.9 | 112.8 |
+| decoder: KEEP_N ahead of RWL / after RWL is off (ps) | 90.53 / 354.4 | 58.58 / 273 | 64.37 / 226.5 | 63.73 / 246.6 |
+| decoder: RWLB against RWL skew (ps) | 28.96 | 15.04 | 29.4 | 15.41 |
+| decoder: address to WREN (ns) | 0.3369 | 0.2949 | 0.29 | 0.2948 |
+| decoder: supply current (uA) | 38.1 | 37.34 | 41.75 | 44.96 |
+| decoder: largest glitch of an unselected line (mV) | 19.7 | 18.32 | 21.2 | 21.02 |
+| timing: capture errors | 0 | 0 | 0 | 0 |
+| timing: CLK to RDEN / WREN / address (ns) | 0.6361 / 0.626 / 0.4128 | 0.4538 / 0.446 / 0.2894 | 0.4569 / 0.4496 / 0.2872 | 0.451 / 0.447 / 0.2917 |
+| timing: enable after the previous row gate (ps) | 47.73 | 31.36 | 44.91 | 33.86 |
+| timing: DIN / CAL hold (ps) | 112 / 286.9 | 141.7 / 238 | 139.1 / 230.9 | 142.3 / 237 |
+| timing: glitch of never-selected / previous rows (mV) | 44.02 / 27.08 | 50.06 / 29.56 | 57.59 / 30.66 | 60.92 / 31.36 |
+| timing: supply current (uA) | 70.2 | 68.17 | 73.05 | 82.17 |
+
+The delay line was in the middle of a change when these runs were made, so it was run in two revisions. The line
+as committed (glert_delay at e03f73a, run from a copy of this revision with that file and its bench) gives all
+17 strobes at every point:
+
+| Figure | ss, 1.62 V, 85 C | ff, 1.62 V, -40 C | ff, 1.62 V, 85 C | tt, 1.8 V, 27 C, wires x 1.2 |
+|---|---|---|---|---|
+| T0 (ns) | 0.5221 | 0.378 | 0.3597 | 0.3911 |
+| strobe at code 15 (ns) | 4.267 | 3.821 | 3.287 | 3.777 |
+| step, smallest / mean / largest (ps) | 238.8 / 249.6 / 279.5 | 221.2 / 229.5 / 258 | 187.6 / 195.2 / 223 | 217.3 / 225.7 / 258.1 |
+| strobes seen of 17 | 17 | 17 | 17 | 17 |
+| supply current, static / switching / average (uA) | 11.51 / 29.3 / 40.81 | 10.01 / 29.71 / 39.72 | 10.79 / 31.78 / 42.57 | 10.02 / 37.01 / 47.03 |
+| switching current at code 4 (uA) | 20.18 | 21.14 | 22.12 | 26.89 |
+
+At ss, 1.62 V, 85 C the committed line's code 15 strobe comes 4.267 ns after START, which with CLK to START near
+the timing bench's 0.636 ns is about 0.1 ns before CLK falls, short of the 200 ps that the strobe budget asks for.
+That budget is already open at ss in `signoff/pending`.
+
+The select-node line in the work tree at the time of the run (glert_delay netlist 6ab9180c) stopped working at
+ss, 1.62 V, 85 C: only 12 of the 17 strobes came, the steps reached 372.9 ps, and the measures of codes 12 to 15
+failed (T0 0.8317 ns, static supply current 10.04 uA). At the other points it gave 17 strobes:
+
+| Figure | ff, 1.62 V, -40 C | ff, 1.62 V, 85 C | tt, 1.8 V, 27 C, wires x 1.2 |
+|---|---|---|---|
+| T0 (ns) | 0.5747 | 0.5863 | 0.5966 |
+| strobe at code 15 (ns) | 4.269 | 4.52 | 4.538 |
+| step, smallest / mean / largest (ps) | 241.9 / 246.3 / 248.4 | 256.5 / 262.2 / 264.4 | 258.1 / 262.8 / 264.6 |
+| supply current, static / switching / average (uA) | 10.04 / 93.26 / 103.3 | 10.76 / 73.07 / 83.83 | 10.06 / 90.12 / 100.2 |
+| switching current at code 4 (uA) | 39.16 | 36.82 | 45.47 |
+
+The failure at ss hot is listed in `signoff/pending` until that line is mended and a row holds the case.
