@@ -50,7 +50,9 @@ first access is accepted at the edge after READY. Before READY, DOUT is undefine
 ## Electrical characteristics
 
 All figures come from the transistor-level schematic with estimated wire loads (0.2 fF/um on every net longer than
-a cell). Nothing is drawn yet, so no figure comes from an extracted layout, and no figure comes from a model.
+a cell). The table below was taken before the columns were drawn, with the first delay line, and no figure in it comes
+from an extracted layout or from a model. The CI run of this revision repeats every row on the schematic; the
+extracted figures are in the Layout section.
 
 | Parameter | Condition | Limit | Result | Run |
 |---|---|---|---|---|
@@ -108,19 +110,25 @@ the missed budget is listed as open.
 
 ## Simulation record
 
-The whole-circuit runs hold about 4,800 MOSFETs and run under signoff's own start-up file (one thread, KLU).
+The whole-circuit runs hold about 4,800 MOSFETs and run under signoff's own start-up file (one thread, KLU). The
+macro and read decks leave the time step to the truncation error (no maximum step) with device bypass, and every
+deck that starts its transient from a control block ends the block with `quit`, since batch mode would otherwise
+run the transient a second time. The figures below were taken with one to four other runs on the machine.
 
-| Run | Simulated | Elapsed | Peak memory |
-|---|---|---|---|
-| macro bench, tt | 775 ns | 39 min | 4.4 GB |
-| macro bench, ss | 775 ns | 39 min | 4.4 GB |
-| macro bench, fs | 775 ns | 40 min | 4.4 GB |
-| read bench, ss, -40 C | 165 ns | 5.1 min | 4.4 GB |
+| Run | View | Time points | Analysis | Elapsed | Peak memory |
+|---|---|---|---|---|---|
+| macro bench, tt, before this revision | schematic | | 3,031 s | 39 min | 4.4 GB |
+| macro bench, tt | schematic | 7,704 | 559 s | 671 s | 4.0 GB |
+| macro bench, tt | extracted columns, one-row draw | 7,663 | 867 s | 916 s | 4.0 GB |
+| macro bench, tt | extracted columns, compact draw | 7,162 | 766 s | 903 s | 4.0 GB |
+| macro bench, tt, 1.4 V | extracted columns, compact draw | 6,603 | 740 s | 908 s | 4.0 GB |
+| read bench, ss, -40 C / 85 C | extracted columns, one-row draw | | 224 / 311 s | 363 / 447 s | 4.0 GB |
 
-These runs shared the machine with four other runs of the same size. The memory sets CI's parallelism to five runs
-(`JOBS` in the Makefile), which keeps the peak of a CI run near 22 GB. A whole CI run (`.ci/run` on a clean clone,
-8 cores) took 4546 s, and its five macro runs at tt, ss, ff, sf and fs took 38 to 40 minutes each. `make time-macro`
-repeats the tt runs (1.8 V and the 1.4 V stretch point) under `/usr/bin/time`.
+Before this revision every macro run simulated its transient twice. On the schematic at tt the same figures came
+out of the new deck (0 bits wrong, 268.7 uA), except the strobe lag (553.5 ps against 228 ps), because the
+calibration ended one code higher: a trial that lands on the replica's decision point can go either way between two
+numerically different runs. CI runs four jobs at a time (`JOBS` in the Makefile), so at most four whole-circuit runs
+are in memory at once. `make time-macro` repeats the tt runs and prints the time points and analysis time.
 
 ## Layout
 
@@ -177,9 +185,12 @@ RWL to RBL at VDD/2, reading a stored 0 (column bench, extracted column, `signof
 | ff, 1.98 V | 0.229 ns | 0.304 ns | |
 
 The same bench reads and writes without error at every corner, and the keeper restores RBL to 0.95 VDD in 1.36 ns at
-ss, -40 C against the 2 ns budget. The macro, read, leak, match and column benches of `signoff/glert.toml` simulate
-both columns from their extraction; the access, strobe and supply figures above were taken on the schematic before
-the columns were drawn and are not yet repeated on this layout.
+ss, -40 C against the 2 ns budget. The macro, read, leak and match benches of `signoff/glert.toml` still simulate the
+schematic columns with the 8.6 fF wire estimate. With both columns extracted the macro at tt reads every bit
+correctly (strobe lag 201.3 ps, code 2) but draws 378 uA against the 300 uA limit, and 285 uA at 1.4 V
+(`signoff sim signoff/glert.toml macro --corner tt` with layout keys for both columns, extracted layout). The drawn
+wiring is heavier than the estimate, and the periphery rows draw 1.8 to 2 times the schematic's charge per access,
+so the extraction is not yet the judged view and the case is listed as open (`column_in_macro`).
 
 ## Crossings
 
