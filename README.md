@@ -31,8 +31,9 @@ successive approximation, adds one step of margin and raises READY.
 
 ## Results
 
-Figures from the transistor-level schematic (wire loads estimated, no layout drawn yet), simulated with the PDK's
-models. The macro figures at every corner come from the CI run of `make test` on a clean clone of this revision;
+Figures from the transistor-level schematic (wire loads estimated), simulated with the PDK's models. The column and
+replica are drawn (`layout/`) and pass DRC, LVS and extraction in `signoff/glert_column.toml`, but the macro rows are
+still judged on the schematic, because the extracted macro draws 378 uA at tt (see the datasheet's Layout section). The macro figures at every corner come from the CI run of `make test` on a clean clone of this revision;
 the others from `signoff sim` of the bench named. CI repeats every row at its corners.
 
 | Row | Limit | Result | Run |
@@ -51,8 +52,7 @@ the others from `signoff sim` of the bench named. CI repeats every row at its co
 | Model's access against the transistors | within 10% | not built | pending |
 
 Rows not yet met or not yet built, and the plan's budgets that are missed, are listed in `signoff/pending`, which
-`make test` prints. The macro model, the controller's logic bench and flow, the column layout and the planted faults
-are not built yet.
+`make test` prints. The macro model, the controller's logic bench and flow, and the model and logic faults are not built yet.
 
 The datasheet (`doc/datasheet.md`) gives the ports, the timing and the simulation record.
 
@@ -62,7 +62,7 @@ Two commands do all the work from a clone, once the tools below are on the machi
 
 ```
 make macro    # the whole circuit at tt (and at 1.4 V): calibration, checkerboard and inverse over all rows
-make test     # pytest of the measurement code, then signoff run on every configuration in signoff/
+make test     # pytest of the measurement code, then signoff run on signoff/glert_column.toml and signoff/glert.toml
 ```
 
 `make test` is the command that CI (`.ci/run`) calls. It ends by printing `signoff/pending`, the list of rows
