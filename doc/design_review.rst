@@ -154,6 +154,31 @@ specification and the revised plan. The cases are kept in the same form.
      - sf runs at 1.98 V, -40 C (earliest replica crossing, weakest keeper restore) and fs at 1.62 V, 85 C (slowest
        RBL discharge, hardest write). The replica rows that mean the slow NMOS run at ss and fs.
      - function and strobe_lag at all five corners; ``replica_skew`` and ``replica_bracket`` at ss and fs.
+   * - D2
+     - A code found at 1.98 V, -40 C strobes before a data column's crossing at 1.62 V, 85 C, because the read path
+       slows by about 260 ps while the delay line barely moves, so a stored 0 reads as 1 with READY high.
+     - blocks function
+     - Not fixed in the landed delay line. A line with a read-stack T0 and read-stack stage current was drawn and
+       reached a lag after drift of 42 to 80 ps in the drift bench, but was not run in the macro.
+     - drift bench, rows ``strobe_drift_low`` and ``strobe_drift_high`` at every corner; open on the pending list
+       (-50.6 to 9.7 ps and 879.8 to 1142.9 ps on the landed line, schematic).
+   * - D3
+     - A drift figure taken at the one code that a search finds passes a die that lands just after a code.
+     - can block function
+     - measure/drift.py judges the code found and one code either side, over every pair of supply and temperature
+       extremes and IBIAS within 15%.
+     - tests/test_drift.py; drift bench at every corner.
+   * - D4
+     - The steps cannot hold 150 to 800 ps with IBIAS 15% off, and the code 15 strobe lands after CLK falls at ss.
+     - blocks rows
+     - Not fixed in the landed delay line.
+     - drift bench rows ``strobe_window_low``, ``strobe_window_high``, ``code0_lead``, ``code14_lag``,
+       ``code15_margin``; the high end (839.4 ps at ss) and code 15 (up to 1037 ps after CLK falls) are open.
+   * - D5
+     - A model compared at a forced code holds nothing of the read bitline, and a marginal trial moves the code.
+     - blocks rows
+     - The model is not built yet.
+     - open (``glert:spec:model_access`` and ``model`` on the pending list).
    * - D6
      - Five whole-circuit runs at 4.4 GB exceed the 20 GB peak, and a whole-macro run of 39 minutes makes CI miss
        its time on a two-core machine.
