@@ -5,12 +5,14 @@ CONFIGS := signoff/glert_column.toml signoff/glert.toml
 # four whole-circuit runs of 4.4 GB each fit the 24 GB machine beside the small benches
 JOBS ?= 4
 CORNER ?= tt
+# the typical corner's supply
+SUPPLY_VDD := 1.8
 
-.PHONY: all build cosim layout lvs-schematics generated check-generated macro test time-macro logic-reset clean-rtl clean
+.PHONY: all build cosim layout extracted generated check-generated macro test supply-schematic time-macro logic-reset clean-rtl clean
 
 all: build
 
-build: cosim layout check-generated
+build: cosim layout extracted check-generated
 
 cosim: $(COSIM_LIB)
 
@@ -22,24 +24,22 @@ $(COSIM_LIB): $(RTL)
 	cd build/rtl && ngspice vlnggen -- --top-module glert_ctrl_cosim glert_ctrl_cosim.v ../../rtl/glert_ctrl.sv
 
 # the column and replica layouts; the replica is drawn last, so it stands for both
-LAYOUT_SOURCES := layout/glert_column.tcl spice/glert_bitcell.sp spice/glert_repcell.sp spice/glert_keeper_sense.sp spice/glert_wdrv.sp
+LAYOUT_SOURCES := layout/glert_column.tcl spice/glert_bitcell.sp spice/glert_repcell.sp spice/glert_keeper_sense.sp spice/glert_wdrv.sp spice/glert_column.sp spice/glert_replica.sp
 
-LVS_SCHEMATICS := $(patsubst spice/%,build/lvs/%,spice/glert_column.sp spice/glert_replica.sp spice/glert_bitcell.sp spice/glert_repcell.sp spice/glert_keeper_sense.sp spice/glert_wdrv.sp)
+layout: build/layout/glert_replica.gds
 
-layout: build/layout/glert_replica.gds lvs-schematics
+extracted: build/extracted/glert_replica.spice
+
+# the extraction that signoff/glert.toml simulates in place of the column and replica schematics
+build/extracted/glert_replica.spice: build/layout/glert_replica.gds signoff/glert_column.toml
+	signoff extract signoff/glert_column.toml glert_column glert_replica
+	test -s build/extracted/glert_column.spice && test -s build/extracted/glert_replica.spice
 
 build/layout/glert_replica.gds: $(LAYOUT_SOURCES)
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/glert_column.tcl < /dev/null > magic.log
 	test -s build/layout/glert_column.gds && test -s build/layout/glert_replica.gds
-
-# LVS reference: the schematics without their wire estimates, which the drawing carries as real wiring
-lvs-schematics: $(LVS_SCHEMATICS)
-
-build/lvs/%.sp: spice/%.sp
-	mkdir -p build/lvs
-	sed -e '/^c/d' $< > $@
 
 generated:
 	python3 spice/gen_core.py
@@ -55,7 +55,21 @@ macro: build
 test: build
 	python3 -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=$$?; done; \
+	$(MAKE) -s supply-schematic || status=$$?; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+# The specification bounds the supply current on the schematic, and signoff judges every row on the extracted
+# columns. This runs the macro bench at tt on the schematic columns, in a copy whose stimulus has the schematic's
+# node names, and stands in for the supply_current row. The other rows of this run are judged on the extracted
+# columns by signoff run, so only the supply row is taken from it.
+supply-schematic: build
+	rm -rf build/supply
+	mkdir -p build/supply/tree/build
+	rsync -a --exclude /build --exclude /.git ./ build/supply/tree/
+	cp -r build/rtl build/supply/tree/build/rtl
+	cd build/supply/tree && python3 benches/gen_stimulus.py --schematic
+	cd build/supply/tree && signoff sim signoff/glert.toml macro --corner tt --schematic --at vdd=$(SUPPLY_VDD) --out ../run > ../sim.log 2>&1; cat ../sim.log
+	grep -q '^row supply_current, met on the schematic' build/supply/sim.log
 
 # the macro bench at tt (1.8 V and the 1.4 V stretch point) under signoff's own start-up file, timed
 time-macro: build

@@ -42,11 +42,11 @@ bidd idd 0 v=-i(vsup)*1e6
 .meas tran idd_ua avg v(idd) from={t_alternate} to={t_alternate_end}
 
 .control
-save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xm.strobe) v(ready) v(code0) v(code1) v(code2) v(code3) v(xm.xcore.xrep.rbl) v(idd) v(xm.xcore.xcol0.xc3.q) v(xm.xcore.xcol1.xc3.q) v(xm.xcore.xcol2.xc3.q) v(xm.xcore.xcol3.xc3.q) v(xm.xcore.xcol4.xc3.q) v(xm.xcore.xcol5.xc3.q) v(xm.xcore.xcol6.xc3.q) v(xm.xcore.xcol7.xc3.q) v(xm.xcore.xcol8.xc3.q) v(xm.xcore.xcol9.xc3.q) v(xm.xcore.xcol10.xc3.q) v(xm.xcore.xcol11.xc3.q) v(xm.xcore.xcol12.xc3.q) v(xm.xcore.xcol13.xc3.q) v(xm.xcore.xcol14.xc3.q) v(xm.xcore.xcol15.xc3.q)
+save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xm.strobe) v(ready) v(code0) v(code1) v(code2) v(code3) v(xm.xcore.xrep.rbl) v(idd)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata macro_record.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xm.strobe) v(ready) v(code0) v(code1) v(code2) v(code3) v(xm.xcore.xrep.rbl) v(xm.xcore.xcol0.xc3.q) v(xm.xcore.xcol1.xc3.q) v(xm.xcore.xcol2.xc3.q) v(xm.xcore.xcol3.xc3.q) v(xm.xcore.xcol4.xc3.q) v(xm.xcore.xcol5.xc3.q) v(xm.xcore.xcol6.xc3.q) v(xm.xcore.xcol7.xc3.q) v(xm.xcore.xcol8.xc3.q) v(xm.xcore.xcol9.xc3.q) v(xm.xcore.xcol10.xc3.q) v(xm.xcore.xcol11.xc3.q) v(xm.xcore.xcol12.xc3.q) v(xm.xcore.xcol13.xc3.q) v(xm.xcore.xcol14.xc3.q) v(xm.xcore.xcol15.xc3.q)
+wrdata macro_record.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xm.strobe) v(ready) v(code0) v(code1) v(code2) v(code3) v(xm.xcore.xrep.rbl)
 * time points and analysis time for the simulation record
 rusage all
 * batch mode would run the .tran a second time after this block

@@ -100,9 +100,10 @@ form. A case that is still open stands on the pending list with its reason.
        sf at 1.62 V and 85 C and fs at 1.98 V and -40 C were chosen to run the slowest RBL discharge and the
        earliest replica crossing, so neither of those cases is run by the function and strobe_lag rows.
      - leaves the range unverified
-     - None in the project's corners, which follow the locked limits. The slow NMOS is run hot only by the access
-       row at ss and 85 C.
-     - still open (``corner_naming`` on the pending list).
+     - Fixed. The locked limits now put sf at 1.98 V and -40 C (earliest replica crossing, weakest keeper restore)
+       and fs at 1.62 V and 85 C (slowest RBL discharge, hardest write). The replica rows moved from sf to fs.
+     - function and strobe_lag at sf and fs in ``signoff run signoff/glert.toml``; ``replica_skew`` and
+       ``replica_bracket`` at ss and fs.
    * - S1
      - The code is frozen after reset. Calibrated at one supply and temperature, the macro then runs at another:
        the delay line with a constant IBIAS changes little with VDD while the read path slows at low VDD and
@@ -115,8 +116,9 @@ form. A case that is still open stands on the pending list with its reason.
      - The calibrated margin is one step beyond the replica's own decision time. Mismatch between the replica's
        latch and cells and a data column's can take most of it, and no bench simulated it.
      - can block function
-     - None needed in the circuit: with 30 samples the sigma of the skew is 25.4 ps at ss and 19.5 ps at sf.
-     - ``match`` bench at ss and sf, 30 samples: rows ``replica_skew`` (sigma at most 37.5 ps, so 4 sigma stays
+     - None needed in the circuit: with 30 samples the sigma of the skew is 25.4 ps at ss and 28.6 ps at fs on the
+       schematic columns.
+     - ``match`` bench at ss and fs, 30 samples, on the extracted columns: rows ``replica_skew`` (sigma at most 37.5 ps, so 4 sigma stays
        below 150 ps) and ``replica_bracket``.
    * - S3
      - The strobe_lag row sees one point of the quantised lag at each corner, between t + step and t + 2 step, so it
@@ -192,13 +194,14 @@ specification and the revised plan. The cases are kept in the same form.
      - Every whole-macro run logged "redefinition of .subckt glert_keeper_sense, ignored", so a schematic copy could
        stand in for an extracted block unseen.
      - can block function
-     - The bench's cell file holds the keeper and sense latch once under each schematic column that uses it, and
-       both copies come from the same schematic, so no other netlist stands in today. An extracted column is
-       flat and holds no subcircuit. A run with the columns extracted names their inner nets in the flat form
-       (``xm.xcore.xcol0.xc3_q``), and an initial condition on a net that does not exist stops ngspice with an
-       error, so such a run cannot complete on a schematic column.
-     - open until the macro runs the extracted columns (``column_in_macro`` and ``subckt_redefinition`` on the
-       pending list). The extracted macro run at tt completed with the flat names and logged no redefinition.
+     - signoff/glert.toml takes the column and the replica from their extraction (``build/extracted``, written by
+       ``make extracted``), and the schematics no longer carry wire estimates. A bench's cell file then includes the
+       two extracted netlists and holds glert_keeper_sense and glert_bitcell nowhere. The extraction is flat, so
+       the macro, read and leak stimuli name the cells' and latches' inner nets in its form
+       (``xm.xcore.xcol0.xc3_q``), and signoff voids a run in which ngspice ignores an initial condition on a net
+       that does not exist. A run that gives figures has therefore simulated the extracted columns.
+     - every macro, read and leak run of ``signoff run signoff/glert.toml``; the cell file of each run
+       (``cells.spice``) includes ``build/extracted/glert_column.spice`` and ``glert_replica.spice``.
    * - L1
      - The first drawn column put every block in one row of devices (68.8 um2 a cell). RBL carried 22 fF and BL and
        BLB 23 fF against the 8.6 fF estimate, the sense latch's inner clock took 300 ps to fall at fs, and the
@@ -206,6 +209,8 @@ specification and the revised plan. The cases are kept in the same form.
      - blocks rows
      - The cell was redrawn in five chains of shared diffusion (18.9 um2) and the periphery in NMOS and PMOS rows
        one cell wide. RBL carries 18.7 fF, BL 14.4 fF and BLB 12.0 fF, the match bench at fs holds (sigma 32.5 ps),
-       but the macro at tt still draws 378 uA with the extracted columns.
-     - ``signoff/glert_column.toml`` (DRC, LVS, extraction, RWL to RBL); the extracted macro run in the datasheet.
-       Open: ``column_in_macro`` on the pending list.
+       The macro at tt draws 378 uA with the extracted columns, above the 300 uA that the specification sets on
+       the schematic.
+     - ``signoff/glert_column.toml`` (DRC, LVS, extraction, RWL to RBL); every macro row of
+       ``signoff/glert.toml`` on the extracted columns; ``make supply-schematic`` for the supply row on the
+       schematic.

@@ -34,11 +34,10 @@ def read_errors(record, schedule, vdd):
 
 
 def untouched_errors(record, schedule, vdd):
-    """Bits of the row that an access issued during calibration would have changed."""
+    """Wrong bits in the read-back of the row that an access issued during calibration would have changed."""
     check = schedule["untouched"]
-    time = edge_time(schedule, check["sample_edge"])
-    levels = [at(record, column(record, f"xcol{bit}.xc{check['row']}.q"), time) > vdd / 2 for bit in range(BITS)]
-    return bin(sum(level << bit for bit, level in enumerate(levels)) ^ check["word"]).count("1")
+    read = {"edge": check["edge"], "row": check["row"], "expect": check["word"]}
+    return read_errors(record, schedule | {"reads": [read]}, vdd)
 
 
 def calibrated_code(record, schedule, vdd):

@@ -21,8 +21,4 @@ xc15 bl blb wl15 rwl15 rwlb15 rbl vddc vss glert_bitcell
 xks rbl keep_n strobe q vdd vss glert_keeper_sense
 xwd d wren wdone bl blb vdd vss glert_wdrv
 
-* wire estimate, 16 cells of 2.7 um at 0.2 fF/um
-cbl bl vss 8.6f
-cblb blb vss 8.6f
-crbl rbl vss 8.6f
 .ends

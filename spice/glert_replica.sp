@@ -20,6 +20,4 @@ xr15 wl15 rwl15 rwlb15 rbl vss vddc vss glert_repcell
 * sense
 xks rbl keep_n strobe rep vdd vss glert_keeper_sense
 
-* wire estimate, the same as a data column's rbl
-crbl rbl vss 8.6f
 .ends

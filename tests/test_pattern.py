@@ -8,13 +8,13 @@ VDD = 1.8
 SCHEDULE = {
     "period_ns": 10.0, "first_edge_ns": 5.0, "sample_before_ns": 0.1,
     "reads": [{"edge": 1, "row": 0, "expect": 0x5555}, {"edge": 2, "row": 1, "expect": 0xAAAA}],
-    "untouched": {"row": 3, "word": 0x00F0, "sample_edge": 1},
+    "untouched": {"row": 3, "word": 0x00F0, "edge": 3},
 }
 
 
-def record(words, strobes=(True, True), ready=True, late=0.0, q_word=0x00F0):
+def record(words, strobes=(True, True, True), ready=True, late=0.0):
     """DOUT takes each read's word 3 ns into its cycle (plus late) and holds it; STROBE pulses at 2 ns."""
-    time = np.arange(0, 40e-9, 0.05e-9)
+    time = np.arange(0, 50e-9, 0.05e-9)
     out = {"time": time, "ready": np.full(time.size, VDD if ready else 0.0), "strobe": np.zeros(time.size)}
     bits = np.zeros((16, time.size))
     for index, (word, strobe) in enumerate(zip(words, strobes)):
@@ -25,7 +25,6 @@ def record(words, strobes=(True, True), ready=True, late=0.0, q_word=0x00F0):
             bits[bit, time >= start + 3e-9 + late] = VDD * ((word >> bit) & 1)
     for bit in range(16):
         out[f"dout{bit}"] = bits[bit]
-        out[f"xm.xcore.xcol{bit}.xc3.q"] = np.full(time.size, VDD * ((q_word >> bit) & 1))
     return out
 
 
@@ -54,10 +53,13 @@ def test_sample_is_just_before_the_next_edge():
     assert read_errors(record([0x5555, 0xAAAA], late=6.8e-9), SCHEDULE, VDD) == 0
 
 
-def test_untouched_row():
-    assert untouched_errors(record([0, 0], q_word=0x00F0), SCHEDULE, VDD) == 0
-    assert untouched_errors(record([0, 0], q_word=0x0F0F), SCHEDULE, VDD) == 16 - 4
-    assert untouched_errors(record([0, 0], q_word=0x00F1), SCHEDULE, VDD) == 1
+def test_untouched_row_is_read_back_at_its_own_edge():
+    assert untouched_errors(record([0x5555, 0xAAAA, 0x00F0]), SCHEDULE, VDD) == 0
+    assert untouched_errors(record([0x5555, 0xAAAA, 0x0F0F]), SCHEDULE, VDD) == 16 - 4
+    assert untouched_errors(record([0x5555, 0xAAAA, 0x00F1]), SCHEDULE, VDD) == 1
+    # the read-back word sits in the third cycle, so the checkerboard reads before it are not taken for it
+    assert untouched_errors(record([0x00F0, 0x00F0, 0x5555]), SCHEDULE, VDD) == 8
+    assert untouched_errors(record([0x5555, 0xAAAA, 0x00F0], strobes=(True, True, False)), SCHEDULE, VDD) == 16
 
 
 def test_missing_column_fails():
