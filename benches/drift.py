@@ -60,9 +60,25 @@ def start_stimulus(vdd):
     return "\n".join(lines) + "\n"
 
 
+def cell_text(netlist, depth=0):
+    """The cell file with every .include put in place, so that an extracted block is searched too."""
+    path = pathlib.Path(netlist)
+    if depth > 4 or not path.is_file():
+        raise SystemExit(f"drift: cannot read {path}")
+    parts = []
+    for line in path.read_text().splitlines():
+        found = re.match(r"^\.include\s+\"?([^\"\s]+)\"?", line.strip(), flags=re.IGNORECASE)
+        if found:
+            target = pathlib.Path(found[1])
+            parts.append(cell_text(target if target.is_absolute() else path.parent / target, depth + 1))
+        else:
+            parts.append(line)
+    return "\n".join(parts)
+
+
 def latch_state(netlist):
     """.ic of the replica latch at 1; a drawn replica is extracted flat, so its latch nodes are xks_NAME."""
-    text = pathlib.Path(netlist).read_text()
+    text = cell_text(netlist)
     match = re.search(r"^\.subckt glert_replica .*?^\.ends", text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
         raise SystemExit("drift: no glert_replica in the cells")

@@ -109,9 +109,12 @@ form. A case that is still open stands on the pending list with its reason.
        the delay line with a constant IBIAS changes little with VDD while the read path slows at low VDD and
        high temperature, so a code found at 1.98 V and -40 C may strobe before the crossing at 1.62 V and 85 C.
      - can block function
-     - Not fixed yet. A delay that tracks the read path, or a recalibration that leaves DOUT alone, would remove it.
-     - still open (``strobe_drift`` on the pending list); a bench that calibrates at one extreme and reads at the
-       other is needed.
+     - Partly fixed. glert_delay takes T0 from a dummy read bitline and part of each stage's current from a copy of
+       the read stack, so its strobe follows the read path over supply. T0 follows the crossing's move with
+       temperature only in part, and the lag after drift reaches 57.3 ps at ss against 150 ps after three recorded
+       attempts (failure note "Strobe drift of the delay line").
+     - ``drift`` bench at five corners on the extracted replica: ``strobe_drift_high`` met, ``strobe_drift_low``
+       open on the pending list with its best figure.
    * - S2
      - The calibrated margin is one step beyond the replica's own decision time. Mismatch between the replica's
        latch and cells and a data column's can take most of it, and no bench simulated it.
@@ -124,15 +127,18 @@ form. A case that is still open stands on the pending list with its reason.
      - The strobe_lag row sees one point of the quantised lag at each corner, between t + step and t + 2 step, so it
        can pass where another die or temperature misses 150 ps.
      - costs margin
-     - Not fixed yet. The latch's own lag t and the smallest and largest step at every corner bound the lag.
-     - still open (``strobe_window`` on the pending list).
+     - The latch's own lag t and the smallest and largest step at every supply and temperature extreme, with
+       IBIAS nominal and 15% off, bound the lag: 153.9 to 629.4 ps over the five corners.
+     - ``drift`` bench: rows ``strobe_window_low``, ``strobe_window_high``, ``code0_lead``, ``code14_lag`` and
+       ``code15_margin`` at every corner.
    * - S4
      - Calibration may run before IBIAS has settled. A slow delay line at a low IBIAS ends the search early and
        the code is too small once IBIAS reaches its value.
      - can block function
      - The ports table requires IBIAS within its tolerance before RST_N rises.
-     - still open (``ibias_settling`` on the pending list): the settling time is not yet simulated with an IBIAS
-       step on glert_delay.
+     - ``settle`` bench, IBIAS stepped from 0 and from 3 uA to 10 uA: 10.5 ns at every corner (row
+       ``ibias_settling``, at most 100 ns); the ports table asks for IBIAS within tolerance for that long before
+       RST_N rises.
 
 Second round, on the first whole circuit
 ----------------------------------------

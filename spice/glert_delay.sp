@@ -4,27 +4,35 @@
 xnbias1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long unit, so the mirror holds with vdd
 cwire_bias ibias vss 10f $ wire estimate, 50 um along the stages
 
-* start buffer
-xstartbuf start tap0 vdd vss glert_delay_buf
+* dummy read bitline
+* A read stack like the cell's, on start itself, discharges the node's own parasitics, and an inverter
+* with its trip a little above vdd/2 turns the crossing into tap0. The tap select and the strobe driver
+* after it add about the decoder's gate delay, so t0 follows the read path at a fraction of it, small
+* enough that code 0 leads the replica's crossing.
+xdpre drbl start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ off with start, like the keeper with keep_n
+xdrn1 drbl start drn_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the cell's read stack
+xdrn2 drn_mid vdd drn_foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the cell's read stack, qn high
+xdrn3 drn_foot start vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the cell's read stack
+xdsense drbl tap0 vdd vss glert_delay_inv wn=0.42 wp=2.0 $ trip a little above vdd/2, which keeps code 0 ahead of the crossing
 
 * starved chain
-xstage1 tap0 tap1 run1 ibias vdd vss glert_delay_stage
-xstage2 tap1 tap2 run2 ibias vdd vss glert_delay_stage
-xstage3 tap2 tap3 run3 ibias vdd vss glert_delay_stage
-xstage4 tap3 tap4 run4 ibias vdd vss glert_delay_stage
-xstage5 tap4 tap5 run5 ibias vdd vss glert_delay_stage
-xstage6 tap5 tap6 run6 ibias vdd vss glert_delay_stage
-xstage7 tap6 tap7 run7 ibias vdd vss glert_delay_stage
-xstage8 tap7 tap8 run8 ibias vdd vss glert_delay_stage
-xstage9 tap8 tap9 run9 ibias vdd vss glert_delay_stage
-xstage10 tap9 tap10 run10 ibias vdd vss glert_delay_stage
-xstage11 tap10 tap11 run11 ibias vdd vss glert_delay_stage
-xstage12 tap11 tap12 run12 ibias vdd vss glert_delay_stage
-xstage13 tap12 tap13 run13 ibias vdd vss glert_delay_stage
-xstage14 tap13 tap14 run14 ibias vdd vss glert_delay_stage
-xstage15 tap14 tap15 run15 ibias vdd vss glert_delay_stage
+xstage1 tap0 tap1 run1 start ibias vdd vss glert_delay_stage
+xstage2 tap1 tap2 run2 start ibias vdd vss glert_delay_stage
+xstage3 tap2 tap3 run3 start ibias vdd vss glert_delay_stage
+xstage4 tap3 tap4 run4 start ibias vdd vss glert_delay_stage
+xstage5 tap4 tap5 run5 start ibias vdd vss glert_delay_stage
+xstage6 tap5 tap6 run6 start ibias vdd vss glert_delay_stage
+xstage7 tap6 tap7 run7 start ibias vdd vss glert_delay_stage
+xstage8 tap7 tap8 run8 start ibias vdd vss glert_delay_stage
+xstage9 tap8 tap9 run9 start ibias vdd vss glert_delay_stage
+xstage10 tap9 tap10 run10 start ibias vdd vss glert_delay_stage
+xstage11 tap10 tap11 run11 start ibias vdd vss glert_delay_stage
+xstage12 tap11 tap12 run12 start ibias vdd vss glert_delay_stage
+xstage13 tap12 tap13 run13 start ibias vdd vss glert_delay_stage
+xstage14 tap13 tap14 run14 start ibias vdd vss glert_delay_stage
+xstage15 tap14 tap15 run15 start ibias vdd vss glert_delay_stage
 * the last stage never fires and only loads tap15 like the others
-xstage16 tap15 tap_end vss ibias vdd vss glert_delay_stage
+xstage16 tap15 tap_end vss start ibias vdd vss glert_delay_stage
 
 * chain stop
 * the stage after the selected tap is stopped, so the taps beyond it stay low and draw no current
@@ -67,71 +75,75 @@ cwire_high2 high2 vss 3f $ wire estimate, one group of 4 taps
 cwire_high3 high3 vss 3f $ wire estimate, one group of 4 taps
 
 * tap select
-xselect0 tap0 low0 high0 pick0_n vdd vss glert_delay_nand3
-xselect1 tap1 low1 high0 pick1_n vdd vss glert_delay_nand3
-xselect2 tap2 low2 high0 pick2_n vdd vss glert_delay_nand3
-xselect3 tap3 low3 high0 pick3_n vdd vss glert_delay_nand3
-xselect4 tap4 low0 high1 pick4_n vdd vss glert_delay_nand3
-xselect5 tap5 low1 high1 pick5_n vdd vss glert_delay_nand3
-xselect6 tap6 low2 high1 pick6_n vdd vss glert_delay_nand3
-xselect7 tap7 low3 high1 pick7_n vdd vss glert_delay_nand3
-xselect8 tap8 low0 high2 pick8_n vdd vss glert_delay_nand3
-xselect9 tap9 low1 high2 pick9_n vdd vss glert_delay_nand3
-xselect10 tap10 low2 high2 pick10_n vdd vss glert_delay_nand3
-xselect11 tap11 low3 high2 pick11_n vdd vss glert_delay_nand3
-xselect12 tap12 low0 high3 pick12_n vdd vss glert_delay_nand3
-xselect13 tap13 low1 high3 pick13_n vdd vss glert_delay_nand3
-xselect14 tap14 low2 high3 pick14_n vdd vss glert_delay_nand3
-xselect15 tap15 low3 high3 pick15_n vdd vss glert_delay_nand3
-
-* group merge
-* odd groups take their taps in reverse stack order, so the stack delay of a tap does not jump at group boundaries
-xgroup0 pick0_n pick1_n pick2_n pick3_n group0 vdd vss glert_delay_nand4
-xgroup1 pick7_n pick6_n pick5_n pick4_n group1 vdd vss glert_delay_nand4
-xgroup2 pick8_n pick9_n pick10_n pick11_n group2 vdd vss glert_delay_nand4
-xgroup3 pick15_n pick14_n pick13_n pick12_n group3 vdd vss glert_delay_nand4
-cwire_group0 group0 vss 5f $ wire estimate, 25 um to the merge gate
-cwire_group1 group1 vss 5f $ wire estimate, 25 um to the merge gate
-cwire_group2 group2 vss 5f $ wire estimate, 25 um to the merge gate
-cwire_group3 group3 vss 5f $ wire estimate, 25 um to the merge gate
-xmerge group0 group1 group2 group3 strobe_n vdd vss glert_delay_nor4
+* One dynamic node for all taps. Static selects sit above the tap device, so a tap that fires
+* outside the selected group finds its stack already cut off and cannot share charge with pick_n.
+xpick_pre pick_n start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores pick_n once the chain has cleared, within 0.3 ns
+xpick_keep pick_n strobe_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds pick_n against leakage, weak so a tap overrides it
+xgroup0 pick_n high0 group0 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ selects taps 0 to 3
+xgroup1 pick_n high1 group1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ selects taps 4 to 7
+xgroup2 pick_n high2 group2 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ selects taps 8 to 11
+xgroup3 pick_n high3 group3 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ selects taps 12 to 15
+xpick0 group0 low0 tap0 vss glert_delay_pick
+xpick1 group0 low1 tap1 vss glert_delay_pick
+xpick2 group0 low2 tap2 vss glert_delay_pick
+xpick3 group0 low3 tap3 vss glert_delay_pick
+xpick4 group1 low0 tap4 vss glert_delay_pick
+xpick5 group1 low1 tap5 vss glert_delay_pick
+xpick6 group1 low2 tap6 vss glert_delay_pick
+xpick7 group1 low3 tap7 vss glert_delay_pick
+xpick8 group2 low0 tap8 vss glert_delay_pick
+xpick9 group2 low1 tap9 vss glert_delay_pick
+xpick10 group2 low2 tap10 vss glert_delay_pick
+xpick11 group2 low3 tap11 vss glert_delay_pick
+xpick12 group3 low0 tap12 vss glert_delay_pick
+xpick13 group3 low1 tap13 vss glert_delay_pick
+xpick14 group3 low2 tap14 vss glert_delay_pick
+xpick15 group3 low3 tap15 vss glert_delay_pick
+cwire_pick pick_n vss 5f $ wire estimate, 25 um along the taps
 
 * strobe driver
-xpdrive strobe strobe_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rises into 17 latch clocks and 17 fF in about 80 ps
-xndrive strobe strobe_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ falling edge is the reset, not timed
+xdrive1 pick_n strobe_x vdd vss glert_delay_inv wn=0.42 wp=1.5 $ light load on pick_n, rising edge timed
+xdrive2 strobe_x strobe_y vdd vss glert_delay_inv wn=2.0 wp=1.0 $ falling edge timed, drives the 9.7 um output stage
+xpdrive strobe strobe_y vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ rises into 17 latch clocks and 17 fF in about 60 ps
+xndrive strobe strobe_y vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ falling edge is the reset, not timed
 
 .ends
 
-.subckt glert_delay_stage in out run nbias vdd vss
-* starved inverter
-* the stop switch sits under the mirror device, so a running stage shares charge with the tail node alone
-xpreset slow in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the slow node light
+.subckt glert_delay_stage in out run start nbias vdd vss
+* starved stage
+* The slow node falls through two branches: a read stack like the cell's, whose current follows the
+* cell's over supply and temperature, and a mirror of IBIAS, which sets the rest. The restore
+* inverter trips near vdd/2 like the sense latch, so the stage times a swing like the rbl's.
+xpreset slow in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets the slow node while in is low
+xpclear slow start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ resets every stage at once when start falls
 xphold slow run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds a stopped stage high, minimum
 xnswitch slow in tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the shared tail node small
-xnstarve tail nbias foot vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 1.2 times the diode, sets the discharge current
+xnstarve tail nbias foot vss sky130_fd_pr__nfet_01v8 w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 1.8 times the diode, a small share so that the step follows the read stack over temperature
 xnrun foot run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, wide so the mirror source stays near vss
+xtrack1 slow in track_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ read stack copy, rwl position, long so that it matches
+xtrack2 track_mid vdd track_foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ read stack copy, qn position
+xtrack3 track_foot run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ read stack copy, stopped with the stage
+xcap vss slow vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.5 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ sets the step, about 140 ps at tt, 1.98 V, -40 C
 * restore inverter
-xprestore out slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos width to lift the trip point, which still sits near 0.4 V at tt
-xnrestore out slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down limits crowbar during the ramp
+xprestore out slow vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times the nmos, trip near vdd/2
+xnrestore out slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 .ends
 
-.subckt glert_delay_buf in out vdd vss
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on start
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on start
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one stage and one select gate
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one stage and one select gate
+.subckt glert_delay_pick group low tap vss
+xlow group low mid vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static select, settled while start is low
+xtap mid tap vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ timed input, at the foot so an idle stack is cut off above it
 .ends
 
-.subckt glert_delay_inv in out vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code path, minimum
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code path, minimum
+.subckt glert_delay_inv in out vdd vss wn=0.42 wp=0.42
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set by the instance
+xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set by the instance
 .ends
 
-.subckt glert_delay_nand2 a b y vdd vss
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code path, minimum
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code path, minimum
-xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code path, minimum
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code path, minimum
+.subckt glert_delay_nand2 a b y vdd vss wn=0.42 wp=0.42
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set by the instance
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set by the instance
+xna y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set by the instance
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set by the instance
 .ends
 
 .subckt glert_delay_nor2 a b y vdd vss
@@ -139,36 +151,4 @@ xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static code path, settles while start is low
 xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code path, minimum
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code path, minimum
-.ends
-
-.subckt glert_delay_nand3 tap low high y vdd vss
-* the tap is the late input, so it sits next to the output
-xptap y tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rising output is the reset, minimum
-xplow y low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the output high when unselected
-xphigh y high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the output high when unselected
-xntap y tap mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the tap load light
-xnlow mid1 low mid2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, wide to speed the stack
-xnhigh mid2 high vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, wide to speed the stack
-.ends
-
-.subckt glert_delay_nand4 a b c d y vdd vss
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rising output is the timed edge
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rising output is the timed edge
-xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rising output is the timed edge
-xpd y d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rising output is the timed edge
-xna y a mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, so the stack adds little to the rising edge
-xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, so the stack adds little to the rising edge
-xnc mid2 c mid3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, so the stack adds little to the rising edge
-xnd mid3 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, so the stack adds little to the rising edge
-.ends
-
-.subckt glert_delay_nor4 a b c d y vdd vss
-xpa mid1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ four in series reset the driver within 0.3 ns
-xpb mid2 b mid1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ four in series reset the driver within 0.3 ns
-xpc mid3 c mid2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ four in series reset the driver within 0.3 ns
-xpd y d mid3 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ four in series reset the driver within 0.3 ns
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ falling output is the timed edge into the driver
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ falling output is the timed edge into the driver
-xnc y c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ falling output is the timed edge into the driver
-xnd y d vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ falling output is the timed edge into the driver
 .ends

@@ -19,7 +19,7 @@ a 16-step current-starved delay line whose code a start-up controller sets again
 | RST_N | input | low resets the controller; its rising edge starts calibration |
 | READY | output | high once calibration is done |
 | CALFAIL | output | high with READY when the replica still failed at code 15 |
-| IBIAS | input | reference current, 10 uA nominal (within 15%), into a diode-connected NMOS; it must be within its tolerance before RST_N rises |
+| IBIAS | input | reference current, 10 uA nominal (within 15%), into a diode-connected NMOS; it must be within its tolerance for at least 10.5 ns before RST_N rises, the time the delay step takes to settle within 2% after a step from 0 or 3 uA (settle bench, schematic delay line, all five corners) |
 | VDD, VSS | supply | 1.62 to 1.98 V, -40 to 85 C |
 
 ## Operation
