@@ -82,9 +82,11 @@ while step < 11
     let at_data = late_data
     let at_replica = late_replica
   end
-  let stop = max(at_data, at_replica) + 700e-12
-  let sample_data = at_data + 600e-12
-  let sample_replica = at_replica + 600e-12
+  * Q is read 1.2 ns after the strobe source starts, because the extracted latch's output can take 0.6 ns to
+  * settle at ss, cold, and a sample taken while it moves would count a 0 decided in time as a 1.
+  let stop = max(at_data, at_replica) + 1300e-12
+  let sample_data = at_data + 1200e-12
+  let sample_replica = at_replica + 1200e-12
   set data_at = "$&at_data"
   set replica_at = "$&at_replica"
   set stop_at = "$&stop"

@@ -31,30 +31,31 @@ successive approximation, adds one step of margin and raises READY.
 
 ## Results
 
-Figures from the transistor-level schematic (wire loads estimated), simulated with the PDK's models. The column and
-replica are drawn (`layout/`) and pass DRC, LVS and extraction in `signoff/glert_column.toml`, but the macro rows are
-still judged on the schematic, because the extracted macro draws 378 uA at tt (see the datasheet's Layout section). The macro figures at every corner come from the CI run of `make test` on a clean clone of this revision;
-the others from `signoff sim` of the bench named. CI repeats every row at its corners.
+The data columns and the replica are simulated from their drawn layout (`layout/`), extracted by Magic with
+capacitance only, and the timing block, decoder and delay line from their schematics with estimated wire loads. The
+column and replica pass DRC, LVS and extraction in `signoff/glert_column.toml`. The figures come from the CI run of
+`.ci/run` on a clean clone of revision 092451c, except where the run says otherwise, and CI repeats every row at its
+corners. The datasheet (`doc/datasheet.md`) gives each figure with its run.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| Bits read wrong, checkerboard and inverse, tt | 0 | 0 | `signoff sim signoff/glert.toml macro --corner tt`, schematic |
-| Bits read wrong at ss, ff, sf and fs | 0 | 0 at each | macro bench at each corner, schematic |
-| Bits read wrong at 1.4 V, tt (stretch) | 0 | 0 | macro bench at tt, vdd 1.4 V, schematic |
-| Calibrated strobe after the replica crossing | 150 to 800 ps | 228 (tt), 397 (ss), 254 (ff), 464 (sf), 286 ps (fs) | macro bench, schematic |
-| Supply current, alternating writes and reads at 100 MHz, tt | at most 300 uA | 269 uA | macro bench at tt, schematic |
-| Read access, ss, 1.62 V | at most 5.0 ns (stretch 3.5) | 2.09 ns at -40 C, 2.20 ns at 85 C | read bench at ss, schematic (the column is not drawn yet) |
-| RBL hold before the code 15 strobe, ff | at least 80% of VDD | 99.7% | leak bench at ff, schematic (the column is not drawn yet) |
-| Hold and read SNM, worst of 30 samples, 1.62 V | at least 200 mV | 544 mV (sf, -40 C) | cell bench, 5 corners at -40 and 85 C, schematic |
-| Write margin, worst of 30 samples, 1.62 V | at least 300 mV | 458 mV (fs, -40 C) | cell bench, 5 corners at -40 and 85 C, schematic |
-| Replica against data column, sigma of the decision-time skew | at most 37.5 ps | 25.4 ps (ss), 19.5 ps (sf) | match bench, 30 samples, schematic |
-| Writes issued during calibration | 0 bits changed | 0 at every corner | macro bench, schematic |
+| Bits read wrong, checkerboard and inverse, tt, ss, ff, sf, fs | 0 | 0 at each | macro bench |
+| Bits read wrong at 1.4 V, tt (stretch) | 0 | 0 | macro bench |
+| Calibrated strobe after the replica crossing | 150 to 800 ps | 185 (tt), 373 (ss), 151 (ff), 225 (sf), 287 ps (fs) | macro bench |
+| Lag after drift over supply and temperature | 150 to 800 ps | 57.3 to 749.0 ps (ss), open | drift bench |
+| Supply current, alternating writes and reads at 100 MHz, tt | at most 300 uA on the schematic | 247.2 uA (schematic columns), 387.3 uA (extracted columns) | `make supply-schematic`; macro bench |
+| Read access, ss, 1.62 V | at most 5.0 ns (stretch 3.5) | 2.47 ns at -40 C, 2.65 ns at 85 C | read bench |
+| RBL hold before the code 15 strobe, ff | at least 80% of VDD | 99.99% | leak bench |
+| Hold and read SNM, worst of 30 samples, 1.62 V | at least 200 mV | 544 mV (sf, -40 C) | cell bench, schematic cell |
+| Write margin, worst of 30 samples, 1.62 V | at least 300 mV | 458 mV (fs) | cell bench, schematic cell |
+| Replica against data column, sigma of the decision-time skew | at most 37.5 ps | 26.6 ps (ss), 32.5 ps (fs) | match bench; ss from `signoff sim` with the committed bench |
+| Writes issued during calibration | 0 bits changed | 0 at every corner | macro bench |
 | Model's access against the transistors | within 10% | not built | pending |
 
 Rows not yet met or not yet built, and the plan's budgets that are missed, are listed in `signoff/pending`, which
-`make test` prints. The macro model, the controller's logic bench and flow, and the model and logic faults are not built yet.
-
-The datasheet (`doc/datasheet.md`) gives the ports, the timing and the simulation record.
+`make test` prints. The supply row stands there with a reason that starts with `tool:`, because the specification
+bounds it on the schematic and signoff judges the macro on the extracted columns. The macro model, the controller's
+logic bench and flow, and the model and logic faults are not built yet.
 
 ## Use
 
@@ -62,7 +63,8 @@ Two commands do all the work from a clone, once the tools below are on the machi
 
 ```
 make macro    # the whole circuit at tt (and at 1.4 V): calibration, checkerboard and inverse over all rows
-make test     # pytest of the measurement code, then signoff run on signoff/glert_column.toml and signoff/glert.toml
+make test     # pytest of the measurement code, signoff run on signoff/glert_column.toml and signoff/glert.toml,
+              # then the supply row on the schematic columns (make supply-schematic)
 ```
 
 `make test` is the command that CI (`.ci/run`) calls. It ends by printing `signoff/pending`, the list of rows
@@ -85,7 +87,8 @@ GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`.
 |---|---|
 | spice/ | one block a file; `glert_core.sp` is typed out by `gen_core.py` |
 | rtl/ | glert_ctrl and its cosimulation wrapper |
-| benches/ | ngspice decks; the macro and read stimuli are typed out by `gen_stimulus.py` |
+| benches/ | ngspice decks; the macro, read and leak stimuli are typed out by `gen_stimulus.py` |
+| layout/ | the Magic script that draws the column and the replica |
 | measure/ | Python measurement code (SNM, write trip, pattern check) |
 | tests/ | pytest of measure/, own inputs in cases/, outside inputs in fixtures/ |
 | signoff/ | configurations, the locked limits copy, pending |
