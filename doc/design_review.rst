@@ -120,7 +120,7 @@ form. A case that is still open stands on the pending list with its reason.
        latch and cells and a data column's can take most of it, and no bench simulated it.
      - can block function
      - None needed in the circuit: with 30 samples on the extracted columns the sigma of the skew is 26.6 ps at ss
-       and 32.5 ps at fs. The bench reads Q 1.2 ns after the strobe, because the drawn latch's output can take
+       and 33.0 ps at fs. The bench reads Q 1.2 ns after the strobe, because the drawn latch's output can take
        0.6 ns to settle at ss, cold (failure note "Match bench on the extracted columns at ss").
      - ``match`` bench at ss and fs, 30 samples, on the extracted columns: rows ``replica_skew`` (sigma at most 37.5 ps, so 4 sigma stays
        below 150 ps) and ``replica_bracket``.

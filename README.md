@@ -34,7 +34,7 @@ successive approximation, adds one step of margin and raises READY.
 The data columns and the replica are simulated from their drawn layout (`layout/`), extracted by Magic with
 capacitance only, and the timing block, decoder and delay line from their schematics with estimated wire loads. The
 column and replica pass DRC, LVS and extraction in `signoff/glert_column.toml`. The figures come from the CI run of
-`.ci/run` on a clean clone of revision 092451c, except where the run says otherwise, and CI repeats every row at its
+`.ci/run` on clean clones of revisions 092451c and 12141e2 (the same figures), except where the run says otherwise, and CI repeats every row at its
 corners. The datasheet (`doc/datasheet.md`) gives each figure with its run.
 
 | Row | Limit | Result | Run |
@@ -48,7 +48,7 @@ corners. The datasheet (`doc/datasheet.md`) gives each figure with its run.
 | RBL hold before the code 15 strobe, ff | at least 80% of VDD | 99.99% | leak bench |
 | Hold and read SNM, worst of 30 samples, 1.62 V | at least 200 mV | 544 mV (sf, -40 C) | cell bench, schematic cell |
 | Write margin, worst of 30 samples, 1.62 V | at least 300 mV | 458 mV (fs) | cell bench, schematic cell |
-| Replica against data column, sigma of the decision-time skew | at most 37.5 ps | 26.6 ps (ss), 32.5 ps (fs) | match bench; ss from `signoff sim` with the committed bench |
+| Replica against data column, sigma of the decision-time skew | at most 37.5 ps | 26.6 ps (ss), 33.0 ps (fs) | match bench, CI of 12141e2 |
 | Writes issued during calibration | 0 bits changed | 0 at every corner | macro bench |
 | Model's access against the transistors | within 10% | not built | pending |
 

@@ -51,8 +51,9 @@ first access is accepted at the edge after READY. Before READY, DOUT is undefine
 
 The data columns and the replica are simulated from their drawn layout, extracted by Magic with capacitance only.
 The timing block, decoder and delay line are schematics with estimated wire loads (0.2 fF/um on every net longer
-than a cell), and the controller runs as logic in cosimulation. The figures come from the CI run of `.ci/run` on a
-clean clone of revision 092451c (`signoff run signoff/glert.toml`), except where the run column says otherwise.
+than a cell), and the controller runs as logic in cosimulation. The figures come from the CI runs of `.ci/run` on
+clean clones of revisions 092451c and 12141e2 (`signoff run signoff/glert.toml`), which gave the same figures for
+every row but the match rows, except where the run column says otherwise.
 
 | Parameter | Condition | Limit | Result | Run |
 |---|---|---|---|---|
@@ -68,7 +69,7 @@ clean clone of revision 092451c (`signoff run signoff/glert.toml`), except where
 | Supply current, the same sequence, extracted columns | ss / ff / sf / fs / tt at 1.4 V | none | 340.0 / 461.5 / 412.1 / 366.6 / 293.3 uA | macro bench |
 | Hold and read SNM, worst of 30 samples | 1.62 V, five corners, -40 and 85 C | 200 mV | 543.7 mV (sf, -40 C) | cell bench, schematic cell |
 | Write margin, worst of 30 samples | 1.62 V, five corners, -40 and 85 C | 300 mV | 457.9 mV (fs) | cell bench, schematic cell |
-| Replica against data column decision time, sigma of 30 samples | ss / fs | 37.5 ps | 26.6 / 32.5 ps | match bench |
+| Replica against data column decision time, sigma of 30 samples | ss / fs | 37.5 ps | 26.6 / 33.0 ps | match bench, CI of 12141e2 |
 | Lag after drift, lowest / highest over the quantised range | five corners | 150 to 800 ps | 57.3 (ss) / 749.0 ps (ss) | drift bench |
 | Latch lag plus the smallest step / plus twice the largest, IBIAS within 15% | five corners | 150 / 800 ps | 153.9 (fs) / 629.4 ps (ss) | drift bench |
 | IBIAS settling to 2% of the step | five corners | 100 ns | 10.5 ns | settle bench, schematic delay line |
@@ -80,9 +81,9 @@ the schematic's node names). The drawn columns draw 140 uA more than the schemat
 lines, RBL and the periphery rows is 1.7 to 2.2 times the old estimate (Layout). The controller's supply current is
 not in either figure.
 
-The match figure at ss comes from `signoff sim signoff/glert.toml match --corner ss --samples 30` with the match
-bench as committed, which reads Q 1.2 ns after the strobe. The CI run of 092451c read it after 600 ps and counted
-slow but correct outputs as 1 (failure note "Match bench on the extracted columns at ss"). The lowest lag after drift misses its limit after three recorded attempts (failure note "Strobe drift of the
+The match figures come from the CI run of 12141e2, whose match bench reads Q 1.2 ns after the strobe. The CI run of
+092451c read it after 600 ps and counted slow but correct outputs as 1 at ss (failure note "Match bench on the
+extracted columns at ss"). The lowest lag after drift misses its limit after three recorded attempts (failure note "Strobe drift of the
 delay line"). The runs are listed in `signoff/pending` with the other open items.
 
 ## Block timing
@@ -155,7 +156,8 @@ reads). The figures below were taken with one to four other runs on the machine.
 
 The whole CI run of 092451c (`.ci/run`, 8 cores, four jobs) took 3,095 s: about 2,350 s for the rows of
 `signoff/glert.toml`, in which the sf macro run was the longest, and about 12 minutes for the schematic supply run
-that follows it, since a fifth whole-circuit run would not fit in memory beside the four. That is over the 40 minutes
+that follows it. The CI run of 12141e2 took 2,920 s (macro runs 779 to 1,179 s elapsed, sf again the longest). The
+supply run comes last, since a fifth whole-circuit run would not fit in memory beside the four. That is over the 40 minutes
 aimed at, and the case is listed as open (`macro_run_time`). Three measures were taken on the run time and recorded:
 KLU (the read bench from 538 to 302 s of analysis), the XSPICE truncation tolerance kept at the analog default
 (failure note "Whole-macro run slowed by the XSPICE truncation tolerance"), and a single transient with no maximum
