@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the input sources, the array's initial state and the expected reads of the macro and read benches."""
+"""Types out the input sources, array start state and expected reads of the macro, read and leak benches."""
 
 import json
 import sys
