@@ -5,10 +5,8 @@ CONFIGS := signoff/glert_column.toml signoff/glert.toml
 # four whole-circuit runs of 4.4 GB each fit the 24 GB machine beside the small benches
 JOBS ?= 4
 CORNER ?= tt
-# the typical corner's supply
-SUPPLY_VDD := 1.8
 
-.PHONY: all build cosim layout extracted generated check-generated macro test supply-schematic time-macro logic-reset clean-rtl clean
+.PHONY: all build cosim layout extracted generated check-generated macro test time-macro logic-reset model-grid clean-rtl clean flow
 
 all: build
 
@@ -55,21 +53,7 @@ macro: build
 test: build
 	python3 -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=$$?; done; \
-	$(MAKE) -s supply-schematic || status=$$?; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
-
-# The specification bounds the supply current on the schematic, and signoff judges every row on the extracted
-# columns. This runs the macro bench at tt on the schematic columns, in a copy whose stimulus has the schematic's
-# node names, and stands in for the supply_current row. The other rows of this run are judged on the extracted
-# columns by signoff run, so only the supply row is taken from it.
-supply-schematic: build
-	rm -rf build/supply
-	mkdir -p build/supply/tree/build
-	rsync -a --exclude /build --exclude /.git ./ build/supply/tree/
-	cp -r build/rtl build/supply/tree/build/rtl
-	cd build/supply/tree && python3 benches/gen_stimulus.py --schematic
-	cd build/supply/tree && signoff sim signoff/glert.toml macro --corner tt --schematic --at vdd=$(SUPPLY_VDD) --out ../run > ../sim.log 2>&1; cat ../sim.log
-	grep -q '^row supply_current, met on the schematic' build/supply/sim.log
 
 # the macro bench at tt (1.8 V and the 1.4 V stretch point) under signoff's own start-up file, timed
 time-macro: build
@@ -90,3 +74,18 @@ clean-rtl:
 
 clean:
 	rm -rf build
+
+# the controller through the kit's OpenROAD flow, timed at its slow and fast views, for the datasheet
+flow:
+	python3 flow/run.py build/flow
+
+# the model's records over supply, temperature and IBIAS at every corner, for the datasheet (not a CI check)
+GRID_CORNERS := tt ss ff sf fs
+
+model-grid: $(GRID_CORNERS:%=build/model/grid_%.csv)
+	head -1 build/model/grid_tt.csv > build/model/grid.csv
+	for corner in $(GRID_CORNERS); do tail -n +2 build/model/grid_$$corner.csv >> build/model/grid.csv; done
+
+build/model/grid_%.csv: build
+	signoff sim signoff/glert.toml model --corner $* --out build/model/$*
+	python3 model/grid.py build/model/$*/spec/model/$* $@

@@ -60,7 +60,8 @@ pending list (``signoff/pending``).
      - No bench reached either end of the search, so a margin step that wraps past 15 would pass.
      - blocks the planted-fault check
      - The logic bench sweeps the model's replica threshold over all 17 cases; a confirming read at 15 raises CALFAIL.
-     - not built yet: the logic bench around the model (pending).
+     - logic bench (``tests/glert_ctrl_tb.sv``, 17 cases, a reset in the middle of each search, 875 checks); the
+       planted fault ``fault_logic`` (confirming branch dropped, code wraps to 0) gives 7 failures.
    * - R9
      - Accesses before READY had no mechanism to drop them, so a write landed during calibration.
      - costs margin
@@ -186,8 +187,11 @@ specification and the revised plan. The cases are kept in the same form.
    * - D5
      - A model compared at a forced code holds nothing of the read bitline, and a marginal trial moves the code.
      - blocks rows
-     - The model is not built yet.
-     - open (``glert:spec:model_access`` and ``model`` on the pending list).
+     - The model and its transistor read path each calibrate by the controller's own search, and access is compared
+       at each side's own code with both codes printed. The replica crossing after START is compared on its own
+       (model_crossing), and the planted fault in the delay line moves the model's lag out of its window.
+     - model bench at every corner (``model.access_error_pct``, ``model.crossing_error_pct``, the trial margins);
+       ``fault_model`` on the model_lag row.
    * - D6
      - Five whole-circuit runs at 4.4 GB exceed the 20 GB peak, and a whole-macro run of 39 minutes makes CI miss
        its time on a two-core machine.
@@ -219,5 +223,21 @@ specification and the revised plan. The cases are kept in the same form.
        The macro at tt draws 378 uA with the extracted columns, above the 300 uA that the specification sets on
        the schematic.
      - ``signoff/glert_column.toml`` (DRC, LVS, extraction, RWL to RBL); every macro row of
-       ``signoff/glert.toml`` on the extracted columns; ``make supply-schematic`` for the supply row on the
-       schematic.
+       ``signoff/glert.toml`` on the extracted columns; the supply bench (row supply_schematic) for the supply row
+       on the schematic.
+   * - C1
+     - RST_N reaches the controller's 17 flip-flops directly. Released close to a clock edge, some flip-flops can
+       leave reset a cycle before the others (``state`` in SEARCH while ``reading`` is still 0), so REP is sampled
+       before any read and the code is wrong. Found by reading the RTL during the flow work; not simulated.
+     - wrong code after reset
+     - None in the logic this release: a synchroniser would move READY by two edges against the whole-circuit
+       schedule. The datasheet requires RST_N to be released 0.2 ns after a rising edge like the other inputs, as
+       every bench does, and the flow bounds the reset tree to 5 ns.
+     - the datasheet's Ports and Controller sections; ``flow/constraint.sdc``.
+   * - M1
+     - The model's replica crossing came 7.7 to 14.6% early, because it started the discharge at RWL's half-VDD
+       point with the full read current while the drawn row takes 128 ps (tt) from half VDD to 90%.
+     - blocks rows
+     - The path deck times RWL's upper edge (rwl_edge), and the model counts the discharge from its middle.
+     - model bench, model_crossing row (0.02 to 3.08%); failure note "Model's replica crossing early against the
+       transistors".

@@ -43,19 +43,22 @@ corners. The datasheet (`doc/datasheet.md`) gives each figure with its run.
 | Bits read wrong at 1.4 V, tt (stretch) | 0 | 0 | macro bench |
 | Calibrated strobe after the replica crossing | 150 to 800 ps | 185 (tt), 373 (ss), 151 (ff), 225 (sf), 287 ps (fs) | macro bench |
 | Lag after drift over supply and temperature | 150 to 800 ps | 57.3 to 749.0 ps (ss), open | drift bench |
-| Supply current, alternating writes and reads at 100 MHz, tt | at most 300 uA on the schematic | 247.2 uA (schematic columns), 387.3 uA (extracted columns) | `make supply-schematic`; macro bench |
+| Supply current, alternating writes and reads at 100 MHz, tt | at most 300 uA on the schematic | 247.2 uA (schematic column and replica), 387.3 uA (extracted columns), controller 68 uA beside them | supply bench; macro bench; flow |
 | Read access, ss, 1.62 V | at most 5.0 ns (stretch 3.5) | 2.47 ns at -40 C, 2.65 ns at 85 C | read bench |
 | RBL hold before the code 15 strobe, ff | at least 80% of VDD | 99.99% | leak bench |
 | Hold and read SNM, worst of 30 samples, 1.62 V | at least 200 mV | 544 mV (sf, -40 C) | cell bench, schematic cell |
 | Write margin, worst of 30 samples, 1.62 V | at least 300 mV | 458 mV (fs) | cell bench, schematic cell |
 | Replica against data column, sigma of the decision-time skew | at most 37.5 ps | 26.6 ps (ss), 33.0 ps (fs) | match bench, CI of 12141e2 |
 | Writes issued during calibration | 0 bits changed | 0 at every corner | macro bench |
-| Model's access against the transistors | within 10% | not built | pending |
+| Model's access against the transistors, each at its own calibrated code | within 10% | 0.46 to 1.79% (same code at every corner) | model bench |
+| Model's replica crossing against the transistors | within 5% | 0.02 to 3.08% | model bench |
+| Controller bench, 17 replica thresholds, reset and access checks | 0 failures | 0 of 875 checks | logic bench |
+| Controller's routed layout, 100 MHz, 5% derate | setup and hold slack at least 0, no violations | setup 2.693 ns, hold 0.297 ns, 0 violations | flow bench |
 
 Rows not yet met or not yet built, and the plan's budgets that are missed, are listed in `signoff/pending`, which
 `make test` prints. The supply row stands there with a reason that starts with `tool:`, because the specification
-bounds it on the schematic and signoff judges the macro on the extracted columns. The macro model, the controller's
-logic bench and flow, and the model and logic faults are not built yet.
+bounds it on the schematic and signoff judges the macro on the extracted columns. The model, logic and flow figures
+come from `signoff sim` runs at each corner on this revision, listed in the datasheet.
 
 ## Use
 
@@ -63,11 +66,12 @@ Two commands do all the work from a clone, once the tools below are on the machi
 
 ```
 make macro    # the whole circuit at tt (and at 1.4 V): calibration, checkerboard and inverse over all rows
-make test     # pytest of the measurement code, signoff run on signoff/glert_column.toml and signoff/glert.toml,
-              # then the supply row on the schematic columns (make supply-schematic)
+make test     # pytest of the measurement code, signoff run on signoff/glert_column.toml and signoff/glert.toml
 ```
 
-`make test` is the command that CI (`.ci/run`) calls. It ends by printing `signoff/pending`, the list of rows
+`make flow` takes the controller through the OpenROAD flow into build/flow, and `make model-grid` fits the model at
+every corner over supply and temperature and runs it over that grid and IBIAS (build/model/grid.csv), a record
+for the datasheet. `make test` is the command that CI (`.ci/run`) calls. It ends by printing `signoff/pending`, the list of rows
 and parts that are not met or not built yet, each with its reason.
 
 ## Sign-off
@@ -78,8 +82,9 @@ The limits are the specification's, copied unchanged into `signoff/glert.limits.
 
 ## Tools
 
-ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's vlnggen script), Python 3 with NumPy and pytest,
-GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`.
+ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's vlnggen script), Icarus Verilog 13, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, yosys, KLayout, Magic and netgen, Python 3 with NumPy and pytest (and
+matplotlib for the datasheet's plots), GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`.
 
 ## Layout of the repository
 
@@ -87,9 +92,11 @@ GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`.
 |---|---|
 | spice/ | one block a file; `glert_core.sp` is typed out by `gen_core.py` |
 | rtl/ | glert_ctrl and its cosimulation wrapper |
+| model/ | the real-number macro model, its testbench, the parameter fit and the model bench |
+| flow/ | the controller's OpenROAD configuration, constraints and flow script |
 | benches/ | ngspice decks; the macro, read and leak stimuli are typed out by `gen_stimulus.py` |
 | layout/ | the Magic script that draws the column and the replica |
-| measure/ | Python measurement code (SNM, write trip, pattern check) |
-| tests/ | pytest of measure/, own inputs in cases/, outside inputs in fixtures/ |
+| measure/ | Python measurement code (SNM, write trip, pattern check, drift, model comparison) |
+| tests/ | pytest of measure/, the controller's SystemVerilog benches, planted faults, own inputs in cases/ |
 | signoff/ | configurations, the locked limits copy, pending |
 | doc/ | datasheet, design review table, failure notes, plots |

@@ -16,7 +16,7 @@ a 16-step current-starved delay line whose code a start-up controller sets again
 | ADDR[3:0] | input | word address (row) |
 | DIN[15:0] | input | write data |
 | DOUT[15:0] | output | read data, valid at the access time and held until the next read |
-| RST_N | input | low resets the controller; its rising edge starts calibration |
+| RST_N | input | low resets the controller; its rising edge starts calibration and must come 0.2 ns after a rising edge of CLK, like the other inputs (the controller has no reset synchroniser of its own) |
 | READY | output | high once calibration is done |
 | CALFAIL | output | high with READY when the replica still failed at code 15 |
 | IBIAS | input | reference current, 10 uA nominal (within 15%), into a diode-connected NMOS; it must be within its tolerance for at least 10.5 ns before RST_N rises, the time the delay step takes to settle within 2% after a step from 0 or 3 uA (settle bench, schematic delay line, all five corners) |
@@ -64,7 +64,7 @@ every row but the match rows, except where the run column says otherwise.
 | Calibrated strobe after the replica RBL crossing | tt / ss / ff / sf / fs | 150 to 800 ps | 185.2 / 372.5 / 151.4 / 225.1 / 286.6 ps | macro bench |
 | Read access, CLK to the last DOUT at 50% | ss, 1.62 V, -40 C / 85 C | 5.0 ns (stretch 3.5 ns) | 2.47 / 2.65 ns | read bench |
 | Lowest RBL before the code 15 strobe, selected cell 1, others 0 | ff, 1.98 V, 85 C | 80% of VDD | 99.99% | leak bench |
-| Supply current, writes and reads alternating at 100 MHz, schematic columns | tt | 300 uA | 247.2 uA | `make supply-schematic` |
+| Supply current, writes and reads alternating at 100 MHz, schematic column and replica | tt | 300 uA | 247.2 uA | supply bench |
 | Supply current, the same sequence, extracted columns | tt | none on this view | 387.3 uA | macro bench |
 | Supply current, the same sequence, extracted columns | ss / ff / sf / fs / tt at 1.4 V | none | 340.0 / 461.5 / 412.1 / 366.6 / 293.3 uA | macro bench |
 | Hold and read SNM, worst of 30 samples | 1.62 V, five corners, -40 and 85 C | 200 mV | 543.7 mV (sf, -40 C) | cell bench, schematic cell |
@@ -75,16 +75,139 @@ every row but the match rows, except where the run column says otherwise.
 | IBIAS settling to 2% of the step | five corners | 100 ns | 10.5 ns | settle bench, schematic delay line |
 
 The specification bounds the supply current on the schematic. signoff judges every row on the extracted columns,
-so its supply_current row is listed as open with a reason that starts with `tool:`, and `make supply-schematic`,
-which CI runs, holds the schematic to the limit (the macro bench at tt in a copy of the project whose stimulus has
-the schematic's node names). The drawn columns draw 140 uA more than the schematic: the extracted wiring of the bit
-lines, RBL and the periphery rows is 1.7 to 2.2 times the old estimate (Layout). The controller's supply current is
-not in either figure.
+so its supply_current row is listed as open with a reason that starts with `tool:`, and the supply bench
+(`benches/supply.py`, row supply_schematic) holds the schematic to the limit. It runs the macro deck unchanged with
+the schematic column and replica beside the periphery that signoff gives it, and with the stimulus written in the
+schematic's node names, at `signoff sim signoff/glert.toml supply --corner tt` (247.2 uA, 0 bits wrong, code 2).
+The drawn columns draw 140 uA more than the schematic: the extracted wiring of the bit lines, RBL and the periphery
+rows is 1.7 to 2.2 times the old estimate (Layout). The controller's supply current is in neither figure. From its
+routed layout it draws about 68 uA at 1.8 V and tt (122.7 uW, OpenSTA's estimate, Controller), so the macro with
+its controller draws about 315 uA on the schematic and 455 uA on the extracted columns.
+
+Energy per access, from the supply current at 100 MHz and 1.8 V with writes and reads alternating: 4.4 pJ on the
+schematic columns and 7.0 pJ on the extracted columns at tt, and 1.2 pJ more for the controller's clock.
 
 The match figures come from the CI run of 12141e2, whose match bench reads Q 1.2 ns after the strobe. The CI run of
 092451c read it after 600 ps and counted slow but correct outputs as 1 at ss (failure note "Match bench on the
 extracted columns at ss"). The lowest lag after drift misses its limit after three recorded attempts (failure note "Strobe drift of the
 delay line"). The runs are listed in `signoff/pending` with the other open items.
+
+![Calibrated code and strobe lag over the corners](plots/corners.png)
+
+![Butterfly at the worst corner](plots/butterfly.png)
+
+The first plot gives the calibrated code and the strobe lag after the replica crossing at each corner (macro bench,
+extracted columns, CI of 12141e2). The second is the butterfly of the schematic cell at the corner of the smallest
+SNM, sf at 1.62 V and -40 C, without mismatch (578.7 mV, `signoff sim signoff/glert.toml cell --corner sf
+--samples 0 --at vdd=1.62 --at temp=-40`).
+
+## Macro model
+
+model/glert_macro_model.sv is a real-number SystemVerilog model of the macro. It contains the controller
+(rtl/glert_ctrl.sv) itself, so its calibration is the controller's own search against the model's replica. Every
+read is computed from the following equations, with times after the rising edge of CLK:
+
+| Quantity | Equation |
+|---|---|
+| RWL at half VDD | clk_to_rden + rden_to_rwl |
+| start of the discharge | RWL at half VDD + rwl_edge / 2 (the read current ramps up over RWL's upper edge) |
+| RBL at half VDD | start + c_rbl x (VDD / 2) / (i_read - n x i_leak), n the column's other cells at 1 |
+| strobe | clk_to_start + T0 + code x step, T0 = t0_a + t0_b / IBIAS, step = 1 / (step_g0 + step_g1 x IBIAS) |
+| a stored 0 reads 0 | strobe at least RBL at half VDD + t_latch |
+| DOUT | strobe + t_dout |
+| RBL back at 0.95 VDD | CLK falling + RWL delay + c_rbl x 0.95 VDD / i_keeper |
+
+The replica is computed the same way with its own capacitance and read current and its 15 cells at 1. A strobe at
+or after the falling edge of CLK leaves the word unknown, and so does a 1 read in a column whose RBL has not been
+restored after a 0. The model assumes the 100 MHz clock (a 5 ns high phase).
+
+The parameters come from block simulations at the corner, never from a table: model/fit.py runs the timing block
+and decoder with their loads (benches/model_path.inc), the extracted column and replica for capacitance, read,
+leakage and keeper currents and STROBE to DOUT (benches/model_rbl.inc), the replica latch's decision lag
+(benches/drift_latch.inc) and the delay line at IBIAS nominal and 15% off both ways (benches/drift_delay.inc), and
+writes them as a parameter file. Between the fitted supply and temperature points the parameters are interpolated
+bilinearly, and outside them they are held at the nearest point.
+
+A testbench instantiates the model with the macro's ports and VDD and IBIAS as real inputs:
+
+```
+iverilog -g2012 -o sim rtl/glert_ctrl.sv model/glert_macro_model.sv tb.sv
+vvp -n sim +params=model.params +temp=27
+```
+
+Accesses before READY are dropped, DOUT is unknown until the first read of a written row, and every edge of the
+calibration reads row 15. model/access_tb.sv is the testbench of the model bench: it calibrates, writes row 15 to 0
+under 15 rows at 1, and times a read of it.
+
+### Agreement with the transistors
+
+The model bench (`signoff sim signoff/glert.toml model --corner C`) fits the model at the corner's supply and
+temperature and compares it with its own transistor read path: the timing block, decoder and delay line as
+schematics, the extracted replica and one extracted data column, the other 15 columns as loads and the controller in
+d_cosim, which calibrates against the replica before one 0 read under 15 cells at 1. Each side is timed at its own
+calibrated code. The replica crossing is compared on its own, because a trial that lands on the decision point can
+move a code by one step between two numerically different runs (at tt the trial at code 2 passes by 9.9 ps in the
+model and by 8.5 ps on the transistors).
+
+| Corner | Code, model / transistors | Access, model / transistors | Error | Replica crossing after START, model / transistors | Error | Lag after the crossing, model |
+|---|---|---|---|---|---|---|
+| tt | 3 / 3 | 1.550 / 1.565 ns | 0.96% | 0.599 / 0.598 ns | 0.10% | 243.0 ps |
+| ss | 3 / 3 | 2.231 / 2.264 ns | 1.48% | 0.750 / 0.773 ns | 3.08% | 409.2 ps |
+| ff | 3 / 3 | 1.220 / 1.232 ns | 1.01% | 0.484 / 0.481 ns | 0.48% | 204.0 ps |
+| sf | 3 / 3 | 1.259 / 1.282 ns | 1.79% | 0.439 / 0.430 ns | 1.91% | 264.9 ps |
+| fs | 4 / 4 | 2.122 / 2.132 ns | 0.46% | 0.872 / 0.872 ns | 0.02% | 344.4 ps |
+
+Limits: access error 10% (model_access), crossing error 5% (model_crossing), access at ss 5.0 ns
+(model_access_ss), lag 150 to 800 ps (model_lag). The transistor access here is shorter than the read bench's, which
+times the last DOUT of the whole macro. The fitted parameters at tt are c_rbl 69.2 fF, i_read 161.3 uA, rwl_edge
+127.8 ps, T0 324.5 ps, step 172.4 ps, t_latch 60.7 ps and t_dout 305.7 ps. The bench takes about 2 minutes a corner
+(52 s of block simulations, 52 s for the transistor read path at ss).
+
+### Records over supply, temperature and IBIAS
+
+These records come from the model alone and are too long for CI. `make model-grid` fits the model at every corner
+at 1.62, 1.8 and 1.98 V and -40, 27 and 85 C, lets it calibrate at each of these points with IBIAS at 8.5, 10 and
+11.5 uA, and then uses the code it found at every supply and temperature of the grid (build/model/grid.csv, 1,215
+runs). Every read of the grid returned the right word, and no calibration raised CALFAIL.
+
+| Corner | Codes found | Access at the calibration point | Lag at the calibration point | Lag after supply and temperature move |
+|---|---|---|---|---|
+| tt | 3, 4 | 1.26 to 2.11 ns | 197.7 to 499.4 ps | 169.9 to 559.5 ps |
+| ss | 3, 4 | 1.47 to 2.52 ns | 238.7 to 586.5 ps | 172.9 to 660.7 ps |
+| ff | 3, 4 | 1.09 to 1.78 ns | 195.5 to 406.4 ps | 195.5 to 477.7 ps |
+| sf | 3 | 1.25 to 1.92 ns | 228.9 to 449.3 ps | 228.9 to 449.3 ps |
+| fs | 3, 4 | 1.27 to 2.14 ns | 183.9 to 455.4 ps | 135.3 to 455.4 ps |
+
+The lag after a move falls to 135.3 ps at fs, below the specification's 150 ps, in line with the drift bench on the
+transistors, which judges the worst case of the quantised range and finds 57.3 ps at ss (Electrical
+characteristics). The model's figures are those of its codes as found, not the worst case over the range.
+
+![Access from the model over supply and temperature](plots/model_access.png)
+
+## Controller
+
+The controller (glert_ctrl) is taken through the kit's stock OpenROAD flow on sky130hd by `make flow`
+(`python3 flow/run.py`, results in build/flow), which is also the flow bench of `signoff/glert.toml`. Repair and
+timing see four of the kit's Liberty views, and the routed layout is timed after extraction (nominal RC), one view a
+session, with a 10 ns clock and a 5% early and late derate on cells and nets. Power is OpenSTA's estimate at the
+typical view with every input but the clock toggling 0.1 times a cycle.
+
+| Setting | Value |
+|---|---|
+| Views | ss 100 C 1.60 V, ss -40 C 1.60 V, ff -40 C 1.95 V, ff 100 C 1.95 V |
+| Hold repair margin, core utilization | 0.1 ns, 25% |
+
+| Result (routed layout, make flow) | Value |
+|---|---|
+| Setup slack, ss hot / ss cold / ff cold / ff hot | 2.925 / 2.693 / 4.084 / 4.099 ns |
+| Hold slack, the same views | 0.629 / 0.650 / 0.297 / 0.310 ns |
+| Violations: routing DRC, antenna, KLayout DRC | 0, 0, 0 |
+| Core area, standard-cell area, cells | 3,390 um2, 993 um2, 97 (17 flip-flops) |
+| Power at tt, 100 MHz | 122.7 uW (68.2 uA at 1.8 V); 103.1 uW with the inputs still |
+
+RST_N reaches all 17 flip-flops directly, so its release must meet their recovery and removal times. The macro's
+benches release it 0.2 ns after a rising edge, as any input, and a system that releases it at random must
+synchronise it first.
 
 ## Block timing
 
@@ -153,15 +276,19 @@ reads). The figures below were taken with one to four other runs on the machine.
 | macro bench, tt, 1.4 V (CI of 092451c) | extracted columns | 6,650 | 684 s | 791 s | 4.4 GB |
 | read bench, ss, -40 C / 85 C (CI of 092451c) | extracted columns | | 162 / 190 s | 261 / 334 s | |
 | macro bench, tt, `make supply-schematic` (CI of 092451c) | schematic columns | | | about 12 min, alone | |
+| supply bench, tt (`signoff sim`, other runs on the machine) | schematic column and replica | | | about 11 min | |
 
 The whole CI run of 092451c (`.ci/run`, 8 cores, four jobs) took 3,095 s: about 2,350 s for the rows of
 `signoff/glert.toml`, in which the sf macro run was the longest, and about 12 minutes for the schematic supply run
-that follows it. The CI run of 12141e2 took 2,920 s (macro runs 779 to 1,179 s elapsed, sf again the longest). The
-supply run comes last, since a fifth whole-circuit run would not fit in memory beside the four. That is over the 40 minutes
-aimed at, and the case is listed as open (`macro_run_time`). Three measures were taken on the run time and recorded:
-KLU (the read bench from 538 to 302 s of analysis), the XSPICE truncation tolerance kept at the analog default
-(failure note "Whole-macro run slowed by the XSPICE truncation tolerance"), and a single transient with no maximum
-step and device bypass (39 to 11 minutes on the schematic). `make time-macro` repeats the tt runs and prints the time
+that followed it, since a fifth whole-circuit run would not fit in memory beside the four. The CI run of 12141e2
+took 2,920 s (macro runs 779 to 1,179 s elapsed, sf again the longest). The schematic supply run is now the supply
+bench inside `signoff/glert.toml`, so it shares the four jobs with the other whole-circuit runs instead of following
+them. The model bench adds about 2 minutes a corner, the logic bench about 1 minute (most of it the parameter fit)
+and the flow bench about 1.5 minutes. CI time is over the 40 minutes aimed at, and the case is listed as open
+(`macro_run_time`). Three measures were taken on the run time and recorded: KLU (the read bench from 538 to 302 s of
+analysis), the XSPICE truncation tolerance kept at the analog default (failure note "Whole-macro run slowed by the
+XSPICE truncation tolerance"), and a single transient with no maximum step and device bypass (39 to 11 minutes on
+the schematic). `make time-macro` repeats the tt runs and prints the time
 points and analysis time.
 
 ## Layout
@@ -195,7 +322,9 @@ The areas are signoff's figures (CELL.area_um2, the bounding box including the i
 signoff/glert_column.toml` on this revision. The cells are tiled at a 2.32 um pitch. For comparison, OpenRAM's 1 kB
 SKY130 macro takes 23.3 um2 a bit, SRAM22's 64 x 32 macro 33.6 um2 a bit, and a 16 x 16 flip-flop register file
 39 um2 a bit in its cells alone. The GLERT cell carries eleven devices against the six of those macros' cells, and
-its column of 16 words spends more than half of its area on the periphery.
+its column of 16 words spends more than half of its area on the periphery. The drawn part of the macro, 16 data
+columns and the replica, takes 16 x 642.0 + 484.5 = 10,756 um2 (42.0 um2 a bit); the decoder, timing block and delay
+line are not drawn, and the routed controller's core takes 3,390 um2 (Controller).
 
 Both columns pass DRC in the kit's KLayout deck and in Magic's full rules, and LVS (netgen, sizes within 1%), and are
 extracted with capacitance only. Wiring capacitance of the extracted data column (sum of every capacitor on the net,
