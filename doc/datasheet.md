@@ -141,7 +141,7 @@ under 15 rows at 1, and times a read of it.
 
 ### Agreement with the transistors
 
-The model bench (`signoff sim signoff/glert.toml model --corner C`) fits the model at the corner's supply and
+The model bench (`signoff sim signoff/glert.toml model --corner C`, and the CI run of 6868bed with the same figures) fits the model at the corner's supply and
 temperature and compares it with its own transistor read path: the timing block, decoder and delay line as
 schematics, the extracted replica and one extracted data column, the other 15 columns as loads and the controller in
 d_cosim, which calibrates against the replica before one 0 read under 15 cells at 1. Each side is timed at its own
