@@ -685,7 +685,7 @@ if {[catch {
         [concat $ksturns [list bl high head:0 4.4 blb high head:1 0.5 vss high head:2 $x(vss) vdd high head:1 $xvdd_above]] \
         [concat $ksports {q glert_ks_slave_n 5.26 q d glert_wd_enable_n 1.86 d wren glert_wd_enable_n 3.9 wren wdone glert_wd_enable_n 4.58 wdone}]
 
-    column glert_replica glert_repcell $below {} $kslines [lrange $ksturns 0 7] \
+    column glert_replica glert_repcell $below {} $kslines $ksturns \
         [concat $ksports {q glert_ks_slave_n 5.26 rep}]
 
 } message]} {
