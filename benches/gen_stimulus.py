@@ -98,7 +98,8 @@ def write(path, lines, generator="benches/gen_stimulus.py"):
 
 def macro(joint, folder=HERE):
     """Calibration with a write and a read issued during it, a read of that row, checkerboard, read and write
-    inverse, read all."""
+    inverse, read all in the order 0, 15, 1, 14, ... 7, 8, so that each read of rows 15 down to 8 follows an
+    all-bits address change."""
     schedule = {4: ("write", 3, inverse(initial(3))), 5: ("read", 3, 0)}
     k = READY_EDGE + 1
     untouched = k
@@ -115,13 +116,14 @@ def macro(joint, folder=HERE):
         schedule[k + 1] = ("write", row, inverse(checkerboard(row)))
         k += 2
     alternate_end = k
-    for row in range(ROWS):
+    final = k
+    for row in [row for low in range(ROWS // 2) for row in (low, ROWS - 1 - low)]:
         schedule[k] = ("read", row, inverse(checkerboard(row)))
         reads.append({"edge": k, "row": row, "expect": inverse(checkerboard(row))})
         k += 1
     last = k
     stop = edge(last)
-    row15 = next(read["edge"] for read in reads if read["row"] == 15)
+    row15 = next(read["edge"] for read in reads if read["row"] == 15 and read["edge"] >= final)
     lines = sources(schedule, last)
     lines += latch_ic(joint=joint) + array_ic(initial, joint=joint)
     lines += [
@@ -142,10 +144,11 @@ def macro(joint, folder=HERE):
 
 
 def read(joint):
-    """Slowest 0 read (row 5 at 0, the other rows at 1), then a 1 read right after it in every column."""
-    slow_row, one_row = 5, 6
+    """Slowest 0 read (row 5 at 0, the other rows at 1) right after an all-bits address change, then a 1 read
+    right after it in every column."""
+    slow_row, before_row, one_row = 5, 10, 6
     start = READY_EDGE + 1
-    schedule = {start: ("read", one_row, 0), start + 1: ("read", slow_row, 0), start + 2: ("read", one_row, 0)}
+    schedule = {start: ("read", before_row, 0), start + 1: ("read", slow_row, 0), start + 2: ("read", one_row, 0)}
     lines = sources(schedule, start + 3)
     lines += latch_ic(joint=joint) + array_ic(lambda row: 0 if row == slow_row else 0xFFFF, joint=joint)
     lines += [

@@ -42,11 +42,11 @@ bidd idd 0 v=-i(vsup)*1e6
 .meas tran idd_ua avg v(idd) from={t_alternate} to={t_alternate_end}
 
 .control
-save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xm.strobe) v(ready) v(code0) v(code1) v(code2) v(code3) v(xm.xcore.xrep.rbl) v(idd)
+save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xm.strobe) v(ready) v(code0) v(code1) v(code2) v(code3) v(xm.xcore.xrep.rbl) v(xm.xcore.xcol0.rbl) v(idd)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata macro_record.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xm.strobe) v(ready) v(code0) v(code1) v(code2) v(code3) v(xm.xcore.xrep.rbl)
+wrdata macro_record.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xm.strobe) v(ready) v(code0) v(code1) v(code2) v(code3) v(xm.xcore.xrep.rbl) v(xm.xcore.xcol0.rbl)
 * time points and analysis time for the simulation record
 rusage all
 * batch mode would run the .tran a second time after this block

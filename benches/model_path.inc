@@ -1,9 +1,13 @@
-* glert model: CLK to RDEN and START, and RDEN to the row 15 read wordline
+* glert model: CLK to RDEN and START, RDEN to the row 15 read wordline, and the row select after an address change
 * Included by model/fit.py after the corner's header, the cells, .temp, .param vdd and the .ic of the
-* registers, latches and the data column's cells.
-* Reads of row 0, row 15 and row 15 again at the edges at 1, 11 and 21 ns. Calibration reads row 15 with
-* the address steady, which is what the model takes; after row 0 the row select lands after RDEN, and
-* that figure is printed beside it.
+* registers, latches and the data columns' cells.
+* Reads of row 0, row 15, row 15 again and row 0 at the edges at 1, 11, 21 and 31 ns. Calibration reads row 15
+* with the address steady (third edge), which gives the enable figures. The second and fourth edges change all
+* four address bits, and CLK to the new row's select is timed there in both directions.
+* A second decoder (xselect), with RDEN held high and its address driven from sources at the same times, times
+* the row gate and driver from the select alone, because in the first one the select may arrive before RDEN.
+* Its rows carry a second extracted replica and data column, and rows 0 and 15, the two that switch, the
+* same lumped loads as in the first decoder.
 
 .csparam half={vdd/2}
 .csparam high={0.9*vdd}
@@ -22,7 +26,7 @@ vce ce_src 0 {vdd}
 rce ce_src ce 1k
 vready ready_src 0 {vdd}
 rready ready_src ready 1k
-vaddr addr_src 0 pwl(0 0 1.2n 0 1.3n {vdd})
+vaddr addr_src 0 pwl(0 0 1.2n 0 1.3n {vdd} 21.2n {vdd} 21.3n 0)
 raddr0 addr_src addr0 1k
 raddr1 addr_src addr1 1k
 raddr2 addr_src addr2 1k
@@ -77,30 +81,78 @@ xload14 wl14 rwl14 rwlb14 vdd vss model_row_load
 xload15 wl15 rwl15 rwlb15 vdd vss model_row_load
 xcolumns keep_n strobe wren wdone vdd vss model_column_load
 
-.save v(clk) v(start) v(rden) v(rwl15)
+* row gate and driver alone: rden high, all four address bits moving at 11 ns and back at 31 ns
+vselect_rden select_rden_src 0 {vdd}
+rselect_rden select_rden_src select_rden 1k
+vselect_addr select_addr_src 0 pwl(0 0 11n 0 11.1n {vdd} 31n {vdd} 31.1n 0)
+rselect_a0 select_addr_src select_a0 1k
+rselect_a1 select_addr_src select_a1 1k
+rselect_a2 select_addr_src select_a2 1k
+rselect_a3 select_addr_src select_a3 1k
+xselect select_a0 select_a1 select_a2 select_a3 select_rden idle
++ swl0 swl1 swl2 swl3 swl4 swl5 swl6 swl7 swl8 swl9 swl10 swl11 swl12 swl13 swl14 swl15
++ srwl0 srwl1 srwl2 srwl3 srwl4 srwl5 srwl6 srwl7 srwl8 srwl9 srwl10 srwl11 srwl12 srwl13 srwl14 srwl15
++ srwlb0 srwlb1 srwlb2 srwlb3 srwlb4 srwlb5 srwlb6 srwlb7 srwlb8 srwlb9 srwlb10 srwlb11 srwlb12 srwlb13 srwlb14 srwlb15
++ select_wdone select_keep_n vdd vss glert_decoder
+xrep_select swl0 swl1 swl2 swl3 swl4 swl5 swl6 swl7 swl8 swl9 swl10 swl11 swl12 swl13 swl14 swl15
++ srwl0 srwl1 srwl2 srwl3 srwl4 srwl5 srwl6 srwl7 srwl8 srwl9 srwl10 srwl11 srwl12 srwl13 srwl14 srwl15
++ srwlb0 srwlb1 srwlb2 srwlb3 srwlb4 srwlb5 srwlb6 srwlb7 srwlb8 srwlb9 srwlb10 srwlb11 srwlb12 srwlb13 srwlb14 srwlb15
++ select_keep_n idle select_rep vdd vdd vss glert_replica
+cselect_rep select_rep 0 10f
+xcol_select swl0 swl1 swl2 swl3 swl4 swl5 swl6 swl7 swl8 swl9 swl10 swl11 swl12 swl13 swl14 swl15
++ srwl0 srwl1 srwl2 srwl3 srwl4 srwl5 srwl6 srwl7 srwl8 srwl9 srwl10 srwl11 srwl12 srwl13 srwl14 srwl15
++ srwlb0 srwlb1 srwlb2 srwlb3 srwlb4 srwlb5 srwlb6 srwlb7 srwlb8 srwlb9 srwlb10 srwlb11 srwlb12 srwlb13 srwlb14 srwlb15
++ select_keep_n idle idle select_wdone idle select_dout vdd vdd vss glert_column
+cselect_dout select_dout 0 10f
+xselect_load0 swl0 srwl0 srwlb0 vdd vss model_row_load
+xselect_load15 swl15 srwl15 srwlb15 vdd vss model_row_load
+
+.save v(clk) v(start) v(rden) v(rwl0) v(rwl15) v(xdecoder.row0) v(xdecoder.row15)
++ v(xselect.row0) v(xselect.row15) v(srwl0) v(srwl15)
 
 .control
 set num_threads=1
-tran 100p 28n
+tran 100p 38n
 
-* the read of row 15 with row 15 steady (third edge), as in calibration, and after row 0 (second edge)
+* the read of row 15 with row 15 steady (third edge), as in calibration
 meas tran clk_rise when v(clk)=$&half rise=3
 meas tran start_rise when v(start)=$&half rise=3
 meas tran rden_rise when v(rden)=$&half rise=3
 meas tran rwl_rise when v(rwl15)=$&half rise=2
 meas tran rwl_high when v(rwl15)=$&high rise=2
-meas tran clk_change when v(clk)=$&half rise=2
-meas tran rden_change when v(rden)=$&half rise=2
-meas tran rwl_change when v(rwl15)=$&half rise=1
 let clk_to_rden = rden_rise - clk_rise
 let clk_to_start = start_rise - clk_rise
 let rden_to_rwl = rwl_rise - rden_rise
 let rwl_edge = rwl_high - rwl_rise
-let rden_to_rwl_change = rwl_change - rden_change
 echo "clk_to_rden = $&clk_to_rden"
 echo "clk_to_start = $&clk_to_start"
 echo "rden_to_rwl = $&rden_to_rwl"
 echo "rwl_edge = $&rwl_edge"
-echo "rden_to_rwl_change = $&rden_to_rwl_change"
+
+* all bits up at the second edge (row 15 after row 0) and down at the fourth (row 0 after row 15)
+meas tran clk_up when v(clk)=$&half rise=2
+meas tran select_up when v(xdecoder.row15)=$&half rise=1
+meas tran rwl_up when v(rwl15)=$&half rise=1
+meas tran clk_down when v(clk)=$&half rise=4
+meas tran select_down when v(xdecoder.row0)=$&half rise=1
+meas tran rwl_down when v(rwl0)=$&half rise=2
+let clk_to_select_up = select_up - clk_up
+let clk_to_rwl_up = rwl_up - clk_up
+let clk_to_select_down = select_down - clk_down
+let clk_to_rwl_down = rwl_down - clk_down
+echo "clk_to_select_up = $&clk_to_select_up"
+echo "clk_to_rwl_up = $&clk_to_rwl_up"
+echo "clk_to_select_down = $&clk_to_select_down"
+echo "clk_to_rwl_down = $&clk_to_rwl_down"
+
+* row gate and driver after the select, second decoder
+meas tran select_alone_up when v(xselect.row15)=$&half rise=1
+meas tran rwl_alone_up when v(srwl15)=$&half rise=1
+meas tran select_alone_down when v(xselect.row0)=$&half rise=1
+meas tran rwl_alone_down when v(srwl0)=$&half rise=1
+let select_to_rwl_up = rwl_alone_up - select_alone_up
+let select_to_rwl_down = rwl_alone_down - select_alone_down
+echo "select_to_rwl_up = $&select_to_rwl_up"
+echo "select_to_rwl_down = $&select_to_rwl_down"
 quit
 .endc

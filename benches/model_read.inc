@@ -1,14 +1,16 @@
-* glert model: transistor read path, calibrated by the controller, then one 0 read
+* glert model: transistor read path, calibrated by the controller, then one 0 read after an address change
 * Included by model/bench.py after the corner's header, the cells, .temp, .param vdd and ibias, the
-* .ic of the registers, latches and the data column's cells, and the controller's cosimulation block.
+* .ic of the registers, latches and the data column's cells (row 0 at 0, rows 1 to 15 at 1), and the
+* controller's cosimulation block.
 *
 * Rising CLK edges at 5 + 10 k ns; read n starts at the edge at 25 + 10 n ns.
 *   edge  15 ns      RST_N rises 0.2 ns after it
 *   edge  25 ns      controller sets cal and code 7
-*   edges 35-105 ns  reads 1 to 8 of row 15 under cal; reads 1, 3, 5 and 7 are the trials
+*   edges 35-105 ns  reads 1 to 8 of row 15 under cal, which read 1 in the data column, so DOUT is high;
+*                    reads 1, 3, 5 and 7 are the trials
 *   edge 105 ns      controller keeps its code and raises READY
-*   edge 115 ns      read 9, row 0 (stored 1), so that DOUT is high
-*   edge 125 ns      read 10, row 15 (stored 0, the other 15 cells at 1): the access
+*   edge 115 ns      read 9, row 0 (stored 0, the other 15 cells at 1), all four address bits changed
+*                    from row 15: the access
 
 .csparam half={vdd/2}
 
@@ -23,9 +25,9 @@ vclk clk_src 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
 rclk clk_src clk 200
 vrst rst_src 0 pwl(0 0 15.2n 0 15.3n {vdd})
 rrst rst_src rst_n 1k
-vce ce_src 0 pwl(0 0 105.2n 0 105.3n {vdd} 125.2n {vdd} 125.3n 0)
+vce ce_src 0 pwl(0 0 105.2n 0 105.3n {vdd} 115.2n {vdd} 115.3n 0)
 rce ce_src ce 1k
-vaddr addr_src 0 pwl(0 0 115.2n 0 115.3n {vdd})
+vaddr addr_src 0 0
 raddr0 addr_src addr0 1k
 raddr1 addr_src addr1 1k
 raddr2 addr_src addr2 1k
@@ -96,7 +98,7 @@ xcolumns keep_n strobe wren wdone vdd vss model_column_load
 set num_threads=1
 * The starved stages ramp slowly, so the step is held to 50 ps: left to the truncation error, the strobe
 * came 51 ps late at tt against a run at 25 ps without bypass, and within 10 ps with this limit.
-tran 1n 130n 0 50p
+tran 1n 120n 0 50p
 
 * every calibration read: start, replica crossing and strobe, the code at the strobe, rep before the next edge
 let index = 1
@@ -118,21 +120,22 @@ while index < 9
   let index = index + 1
 end
 
-* controller state before the reads of row 0 and row 15
+* controller state before the read of row 0
 meas tran ready_level find v(ready) at=114.9n
 meas tran calfail_level find v(calfail) at=114.9n
-meas tran final0 find v(code0) at=124.9n
-meas tran final1 find v(code1) at=124.9n
-meas tran final2 find v(code2) at=124.9n
-meas tran final3 find v(code3) at=124.9n
+meas tran final0 find v(code0) at=114.9n
+meas tran final1 find v(code1) at=114.9n
+meas tran final2 find v(code2) at=114.9n
+meas tran final3 find v(code3) at=114.9n
 echo "controller $&ready_level $&calfail_level $&final0 $&final1 $&final2 $&final3"
 
 * the access: clk at the pin to dout at half vdd, and the data column's own crossing
-meas tran dout_before find v(dout) at=124.9n
-meas tran clk_at when v(clk)=$&half rise=1 td=124.5n
-meas tran dout_at when v(dout)=$&half fall=1 td=125n
-meas tran column_at when v(xcol.rbl)=$&half fall=1 td=125n
-meas tran access_strobe_at when v(strobe)=$&half rise=1 td=125n
-echo "access $&clk_at $&dout_at $&dout_before $&column_at $&access_strobe_at"
+meas tran dout_before find v(dout) at=114.9n
+meas tran clk_at when v(clk)=$&half rise=1 td=114.5n
+meas tran dout_at when v(dout)=$&half fall=1 td=115n
+meas tran column_at when v(xcol.rbl)=$&half fall=1 td=115n
+meas tran access_strobe_at when v(strobe)=$&half rise=1 td=115n
+meas tran access_start_at when v(start)=$&half rise=1 td=115n
+echo "access $&clk_at $&dout_at $&dout_before $&column_at $&access_strobe_at $&access_start_at"
 quit
 .endc

@@ -3,9 +3,9 @@
 
 The specification bounds the supply current on the schematic, while signoff simulates every other bench that holds a
 column on its extraction. This command bench takes the periphery from $SIGNOFF_NETLIST, the column, replica and
-their cells from their schematics under spice/, and the stimulus with the schematic's node names from
-benches/gen_stimulus.py. It runs benches/macro.sp unchanged around them and prints the deck's idd_ua and the
-pattern figures of measure.pattern.
+their cells from their schematics under spice/, the core with the whole row-wire estimate from spice/gen_core.py,
+and the stimulus with the schematic's node names from benches/gen_stimulus.py. It runs benches/macro.sp unchanged
+around them and prints the deck's idd_ua and the pattern figures of measure.pattern.
 """
 
 import os
@@ -32,7 +32,7 @@ def deck_body(folder):
     control = (ROOT / "benches" / "glert_ctrl.inc").read_text().replace("$ROOT", str(ROOT))
     (folder / "glert_ctrl.inc").write_text(control)
     targets = {
-        "../spice/glert_macro.sp": ROOT / "spice" / "glert_macro.sp",
+        "../spice/glert_macro.sp": folder / "glert_macro.sp",
         "glert_ctrl.inc": folder / "glert_ctrl.inc",
         "macro_stimulus.inc": folder / "macro_stimulus.inc",
     }
@@ -49,6 +49,18 @@ def deck_body(folder):
     return body
 
 
+def schematic_macro(folder):
+    """spice/glert_macro.sp in the run folder, around a core that carries the row wires the schematic column lacks."""
+    core = subprocess.run([sys.executable, str(ROOT / "spice" / "gen_core.py"), "--schematic", str(folder)])
+    if core.returncode != 0:
+        raise SystemExit("supply: the core generator failed")
+    text = (ROOT / "spice" / "glert_macro.sp").read_text()
+    include = re.compile(r"^\.include\s+glert_core\.sp\s*$", flags=re.MULTILINE | re.IGNORECASE)
+    if len(include.findall(text)) != 1:
+        raise SystemExit("supply: spice/glert_macro.sp does not include glert_core.sp once")
+    (folder / "glert_macro.sp").write_text(include.sub(f".include {folder / 'glert_core.sp'}", text))
+
+
 def main():
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
@@ -63,6 +75,7 @@ def main():
         if re.search(rf"^\.subckt\s+{name}\b|^\.include.*{name}", cells, flags=re.MULTILINE | re.IGNORECASE):
             raise SystemExit(f"supply: the cells hold {name}; list only the periphery in the bench's cell key")
 
+    schematic_macro(folder)
     stimulus = subprocess.run([sys.executable, str(ROOT / "benches" / "gen_stimulus.py"), "--schematic", str(folder)])
     if stimulus.returncode != 0:
         raise SystemExit("supply: the stimulus generator failed")

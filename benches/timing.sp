@@ -27,12 +27,18 @@ rclk clk_src clk 200
 * 13  1     0   1  0  2    aaaa   read row 2
 * 14  1     0   1  1  4    5555   write row 4
 * 15  1     0   1  0  4    5555   read row 4
+* 16  1     0   1  0  15   5555   read row 15, then reads after an all-bits address change
+* 17  1     0   1  0  0    5555   read row 0
+* 18  1     0   1  0  15   5555   read row 15
+* 19  1     0   1  0  10   5555   read row 10
+* 20  1     0   1  0  5    5555   read row 5
+* 21  1     0   1  0  10   5555   read row 10
 vce ce_src 0 pwl(0n {vdd} 55.2n {vdd} 55.3n 0 65.2n 0 65.3n {vdd} 85.2n {vdd} 85.3n 0 95.2n 0 95.3n {vdd})
 vwe we_src 0 pwl(0n {vdd} 5.2n {vdd} 5.3n 0 15.2n 0 15.3n {vdd} 25.2n {vdd} 25.3n 0 35.2n 0 35.3n {vdd} 45.2n {vdd} 45.3n 0 55.2n 0 55.3n {vdd} 85.2n {vdd} 85.3n 0 95.2n 0 95.3n {vdd} 105.2n {vdd} 105.3n 0 115.2n 0 115.3n {vdd} 125.2n {vdd} 125.3n 0 135.2n 0 135.3n {vdd} 145.2n {vdd} 145.3n 0)
-vaddr0 addr0_src 0 pwl(0n {vdd} 5.2n {vdd} 5.3n 0 15.2n 0 15.3n {vdd} 35.2n {vdd} 35.3n 0 65.2n 0 65.3n {vdd} 75.2n {vdd} 75.3n 0 95.2n 0 95.3n {vdd} 115.2n {vdd} 115.3n 0)
-vaddr1 addr1_src 0 pwl(0n 0 5.2n 0 5.3n {vdd} 35.2n {vdd} 35.3n 0 55.2n 0 55.3n {vdd} 65.2n {vdd} 65.3n 0 115.2n 0 115.3n {vdd} 135.2n {vdd} 135.3n 0)
-vaddr2 addr2_src 0 pwl(0n {vdd} 15.2n {vdd} 15.3n 0 35.2n 0 35.3n {vdd} 55.2n {vdd} 55.3n 0 135.2n 0 135.3n {vdd})
-vaddr3 addr3_src 0 pwl(0n 0 35.2n 0 35.3n {vdd} 55.2n {vdd} 55.3n 0 65.2n 0 65.3n {vdd} 75.2n {vdd} 75.3n 0)
+vaddr0 addr0_src 0 pwl(0n {vdd} 5.2n {vdd} 5.3n 0 15.2n 0 15.3n {vdd} 35.2n {vdd} 35.3n 0 65.2n 0 65.3n {vdd} 75.2n {vdd} 75.3n 0 95.2n 0 95.3n {vdd} 115.2n {vdd} 115.3n 0 155.2n 0 155.3n {vdd} 165.2n {vdd} 165.3n 0 175.2n 0 175.3n {vdd} 185.2n {vdd} 185.3n 0 195.2n 0 195.3n {vdd} 205.2n {vdd} 205.3n 0)
+vaddr1 addr1_src 0 pwl(0n 0 5.2n 0 5.3n {vdd} 35.2n {vdd} 35.3n 0 55.2n 0 55.3n {vdd} 65.2n {vdd} 65.3n 0 115.2n 0 115.3n {vdd} 135.2n {vdd} 135.3n 0 155.2n 0 155.3n {vdd} 165.2n {vdd} 165.3n 0 175.2n 0 175.3n {vdd} 195.2n {vdd} 195.3n 0 205.2n 0 205.3n {vdd})
+vaddr2 addr2_src 0 pwl(0n {vdd} 15.2n {vdd} 15.3n 0 35.2n 0 35.3n {vdd} 55.2n {vdd} 55.3n 0 135.2n 0 135.3n {vdd} 165.2n {vdd} 165.3n 0 175.2n 0 175.3n {vdd} 185.2n {vdd} 185.3n 0 195.2n 0 195.3n {vdd} 205.2n {vdd} 205.3n 0)
+vaddr3 addr3_src 0 pwl(0n 0 35.2n 0 35.3n {vdd} 55.2n {vdd} 55.3n 0 65.2n 0 65.3n {vdd} 75.2n {vdd} 75.3n 0 155.2n 0 155.3n {vdd} 165.2n {vdd} 165.3n 0 175.2n 0 175.3n {vdd} 195.2n {vdd} 195.3n 0 205.2n 0 205.3n {vdd})
 vdeven deven_src 0 pwl(0n {vdd} 5.2n {vdd} 5.3n 0 15.2n 0 15.3n {vdd} 35.2n {vdd} 35.3n 0 55.2n 0 55.3n {vdd} 75.2n {vdd} 75.3n 0 95.2n 0 95.3n {vdd} 115.2n {vdd} 115.3n 0 135.2n 0 135.3n {vdd})
 vdodd dodd_src 0 pwl(0n 0 5.2n 0 5.3n {vdd} 15.2n {vdd} 15.3n 0 35.2n 0 35.3n {vdd} 55.2n {vdd} 55.3n 0 75.2n 0 75.3n {vdd} 95.2n {vdd} 95.3n 0 115.2n 0 115.3n {vdd} 135.2n {vdd} 135.3n 0)
 vready ready_src 0 pwl(0n 0 15.1n 0 15.2n {vdd})
@@ -117,11 +123,11 @@ xl_d15 d15 vdd 0 data_load
 .ic v(xdut.xreg_d8.s)={vdd} v(xdut.xreg_d9.s)={vdd} v(xdut.xreg_d10.s)={vdd} v(xdut.xreg_d11.s)={vdd}
 .ic v(xdut.xreg_d12.s)={vdd} v(xdut.xreg_d13.s)={vdd} v(xdut.xreg_d14.s)={vdd} v(xdut.xreg_d15.s)={vdd}
 
-.tran 100p 165n 0 20p
+.tran 100p 225n 0 20p
 
 .control
 save v(vdd) v(clk) v(din0) v(rden) v(wren) v(start) v(a0) v(a1) v(a2) v(a3) i(vtim)
-+ v(xdut.ckp) v(xdut.addr0_eff) v(xdec.row3) v(xdec.row12) v(xdec.row15)
++ v(xdut.ckp) v(xdut.addr0_eff) v(xdec.row0) v(xdec.row3) v(xdec.row5) v(xdec.row10) v(xdec.row12) v(xdec.row15)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(wl0) v(wl1) v(wl2) v(wl3) v(wl5) v(wl6) v(wl7) v(wl8) v(wl10) v(wl11) v(wl13) v(wl14) v(wl15)
 + v(rwl0) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
@@ -132,17 +138,17 @@ let half = supply/2
 meas tran idd_avg avg i(vtim) from=105n to=165n
 
 * expected state 2.5 ns after each edge
-compose exp_a0 values 1 0 1 1 0 0 1 1 1 0 1 1 0 0 0 0
-compose exp_a1 values 0 1 1 1 0 0 1 0 1 0 0 0 1 1 0 0
-compose exp_a2 values 1 1 0 0 1 1 1 0 1 0 0 0 0 0 1 1
-compose exp_a3 values 0 0 0 0 1 1 1 1 1 0 0 0 0 0 0 0
-compose exp_even values 1 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1
-compose exp_rden values 0 0 0 1 0 1 1 0 1 0 0 1 0 1 0 1
-compose exp_wren values 0 0 1 0 1 0 0 1 0 0 1 0 1 0 1 0
-compose exp_rwl15 values 0 0 0 0 0 0 1 0 1 0 0 0 0 0 0 0
+compose exp_a0 values 1 0 1 1 0 0 1 1 1 0 1 1 0 0 0 0 1 0 1 0 1 0
+compose exp_a1 values 0 1 1 1 0 0 1 0 1 0 0 0 1 1 0 0 1 0 1 1 0 1
+compose exp_a2 values 1 1 0 0 1 1 1 0 1 0 0 0 0 0 1 1 1 0 1 0 1 0
+compose exp_a3 values 0 0 0 0 1 1 1 1 1 0 0 0 0 0 0 0 1 0 1 1 0 1
+compose exp_even values 1 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 1 1 1 1 1 1
+compose exp_rden values 0 0 0 1 0 1 1 0 1 0 0 1 0 1 0 1 1 1 1 1 1 1
+compose exp_wren values 0 0 1 0 1 0 0 1 0 0 1 0 1 0 1 0 0 0 0 0 0 0
+compose exp_rwl15 values 0 0 0 0 0 0 1 0 1 0 0 0 0 0 0 0 1 0 1 0 0 0
 let errors = 0
 let k = 0
-while k < 16
+while k < 22
   let ts = 7.5n + 10n*k
   let win = (time ge ts) * (time le (ts + 50p))
   let e = exp_rden[$&k]
@@ -174,7 +180,7 @@ end
 
 * clock to enables and to address
 let rden_worst = 0
-foreach k 3 5 6 8 11 13 15
+foreach k 3 5 6 8 11 13 15 16 17 18 19 20 21
   let tk = 4n + 10n*$k
   meas tran clk_rden_$k trig v(clk) val=$&half rise=1 td=$&tk targ v(rden) val=$&half rise=1 td=$&tk
   let d = clk_rden_$k
@@ -210,6 +216,23 @@ let m3 = wren_on_7 - row15_off
 let row_margin = (m1 + m2 - abs(m1 - m2))/2
 let row_margin = (row_margin + m3 - abs(row_margin - m3))/2
 
+* new row select against the enable, write after an all-bits address change and reads after one
+meas tran row12_on_4 when v(xdec.row12)=$&half rise=1 td=44n
+let select_lead = wren_on_4 - row12_on_4
+compose lead_edge values 17 18 20 21
+compose lead_row values 0 15 5 10
+let i = 0
+while i < 4
+  let k = lead_edge[$&i]
+  let r = lead_row[$&i]
+  let tk = 4n + 10n*k
+  meas tran row_on_$&k when v(xdec.row$&r)=$&half rise=1 td=$&tk
+  meas tran rden_on_$&k when v(rden)=$&half rise=1 td=$&tk
+  let s = rden_on_$&k - row_on_$&k
+  let select_lead = (select_lead + s - abs(select_lead - s))/2
+  let i = i + 1
+end
+
 * hold: inputs after the master has closed
 meas tran ckp_rise_3 when v(xdut.ckp)=$&half rise=1 td=34n
 meas tran din0_move_3 when v(din0)=$&half cross=1 td=34n
@@ -218,14 +241,23 @@ meas tran cal_move_5 when v(xdut.addr0_eff)=$&half rise=1 td=54n
 let hold_din_ps = (din0_move_3 - ckp_rise_3)*1e12
 let hold_cal_ps = (cal_move_5 - ckp_rise_5)*1e12
 
-* rows never selected
+* rows never selected; rows 0, 5 and 10 are read from 175 ns
 let glitch = 0
-foreach line wl0 wl5 wl6 wl7 wl8 wl10 wl11 wl13 wl14 rwl0 rwl5 rwl6 rwl7 rwl8 rwl10 rwl11 rwl13 rwl14
+foreach line wl0 wl5 wl6 wl7 wl8 wl10 wl11 wl13 wl14 rwl6 rwl7 rwl8 rwl11 rwl13 rwl14
   let g = vecmax(v($line))
   let glitch = (glitch + g + abs(glitch - g))/2
 end
-foreach line rwlb0 rwlb5 rwlb6 rwlb7 rwlb8 rwlb10 rwlb11 rwlb13 rwlb14
+foreach line rwlb6 rwlb7 rwlb8 rwlb11 rwlb13 rwlb14
   let g = supply - vecmin(v($line))
+  let glitch = (glitch + g + abs(glitch - g))/2
+end
+let win = time le 165n
+foreach line rwl0 rwl5 rwl10
+  let g = vecmax(v($line)*win)
+  let glitch = (glitch + g + abs(glitch - g))/2
+end
+foreach line rwlb0 rwlb5 rwlb10
+  let g = vecmax((supply - v($line))*win)
   let glitch = (glitch + g + abs(glitch - g))/2
 end
 
@@ -254,6 +286,7 @@ let clk_rden_ns = rden_worst*1e9
 let clk_wren_ns = wren_worst*1e9
 let clk_a_ns = a_worst*1e9
 let row_margin_ps = row_margin*1e12
+let select_lead_ps = select_lead*1e12
 let glitch_mv = glitch*1e3
 let handover_mv = handover*1e3
 let idd_ua = idd_avg*1e6
@@ -262,6 +295,7 @@ echo "clk_rden_ns = $&clk_rden_ns"
 echo "clk_wren_ns = $&clk_wren_ns"
 echo "clk_a_ns = $&clk_a_ns"
 echo "row_margin_ps = $&row_margin_ps"
+echo "select_lead_ps = $&select_lead_ps"
 echo "hold_din_ps = $&hold_din_ps"
 echo "hold_cal_ps = $&hold_cal_ps"
 echo "glitch_mv = $&glitch_mv"

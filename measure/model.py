@@ -86,6 +86,27 @@ def mean_step(strobes):
     return step
 
 
+def broken_line(strobes):
+    """Why strobe times at codes 0 to 15 (s after START, NaN where a strobe is missing) are no delay line, else None.
+
+    A line is broken where a strobe is missing, is not after START or is not later than the one at the code below.
+    """
+    if len(strobes) != CODES:
+        raise ValueError(f"{len(strobes)} strobe times, not {CODES}")
+    for code, value in enumerate(strobes):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or math.isinf(value):
+            raise ValueError(f"the strobe time at code {code} is not a number")
+    for code, value in enumerate(strobes):
+        if math.isnan(value):
+            return f"no strobe at code {code}"
+        if code == 0 and value <= 0:
+            return f"the strobe at code 0 ({value * 1e9:.3f} ns) is not after START"
+        if code > 0 and value <= strobes[code - 1]:
+            return (f"the strobe at code {code} ({value * 1e9:.3f} ns after START) is not later than at code "
+                    f"{code - 1} ({strobes[code - 1] * 1e9:.3f} ns)")
+    return None
+
+
 def error_pct(model, transistor):
     """100 x |model - transistor| / transistor."""
     model = _finite(model, "the model's figure")
@@ -116,6 +137,15 @@ def search(trials):
         if not trial.reads_zero:
             failing |= 1 << bit
     return min(failing + 1, LAST)
+
+
+def nearest_trial(trials):
+    """The trial whose margin is closest to zero, on either side of it; the first of equals."""
+    if not trials:
+        raise ValueError("no trials")
+    for trial in trials:
+        _finite(trial.margin_ps, "a trial margin")
+    return min(trials, key=lambda trial: abs(trial.margin_ps))
 
 
 def marginal_trial(model_trials, transistor_trials):
@@ -150,16 +180,21 @@ class ModelRun:
     access: float
     crossing: float
     lag: float
+    column_lag: float
     trials: tuple
 
 
+MODEL_FIGURES = ("code", "calfail", "access_ns", "crossing_ns", "lag_ps", "column_lag_ps")
+
+
 def parse_model(text):
-    """The model testbench's lines: code, calfail, access_ns, crossing_ns, lag_ps and one trial line per code."""
+    """The model testbench's lines: code, calfail, access_ns, crossing_ns, lag_ps, column_lag_ps and one trial line
+    per code."""
     values = {}
     trials = []
     for line in text.splitlines():
         line = line.strip()
-        found = re.fullmatch(rf"(code|calfail|access_ns|crossing_ns|lag_ps) = ({NUMBER})", line)
+        found = re.fullmatch(rf"({'|'.join(MODEL_FIGURES)}) = ({NUMBER})", line)
         if found:
             if found[1] in values:
                 raise ValueError(f"the model printed {found[1]} twice")
@@ -170,9 +205,9 @@ def parse_model(text):
             margin = float(found[2])
             trials.append(Trial(int(found[1]), margin, margin >= 0))
             continue
-        if line.startswith(("code", "calfail", "access_ns", "crossing_ns", "lag_ps", "trial")):
+        if line.startswith(MODEL_FIGURES + ("trial",)):
             raise ValueError(f"unparsed model line: {line}")
-    missing = [name for name in ("code", "calfail", "access_ns", "crossing_ns", "lag_ps") if name not in values]
+    missing = [name for name in MODEL_FIGURES if name not in values]
     if missing:
         raise ValueError(f"the model printed no {', '.join(missing)}")
     if not trials:
@@ -181,7 +216,8 @@ def parse_model(text):
         if values[name] != int(values[name]):
             raise ValueError(f"the model's {name} is not an integer")
     return ModelRun(int(values["code"]), int(values["calfail"]), values["access_ns"] * 1e-9,
-                    values["crossing_ns"] * 1e-9, values["lag_ps"] * 1e-12, tuple(trials))
+                    values["crossing_ns"] * 1e-9, values["lag_ps"] * 1e-12, values["column_lag_ps"] * 1e-12,
+                    tuple(trials))
 
 
 @dataclass(frozen=True)
@@ -205,6 +241,7 @@ class TransistorRun:
     calfail: bool
     access: float
     column_lag: float
+    strobe_after_start: float
 
 
 def _level(value, vdd, what):
@@ -246,7 +283,7 @@ def parse_read(text, vdd):
                 raise ValueError(f"unparsed or repeated controller line: {line.strip()}")
             controller = numbers
         else:
-            if len(numbers) != 5 or access is not None:
+            if len(numbers) != 6 or access is not None:
                 raise ValueError(f"unparsed or repeated access line: {line.strip()}")
             access = numbers
     if sorted(reads) != list(range(1, CAL_READS + 1)):
@@ -257,16 +294,16 @@ def parse_read(text, vdd):
     ready = _level(controller[0], vdd, "READY") == 1
     calfail = _level(controller[1], vdd, "CALFAIL") == 1
     code = sum(_level(value, vdd, f"final code bit {bit}") << bit for bit, value in enumerate(controller[2:]))
-    clock, dout, dout_before, column, strobe = access
+    clock, dout, dout_before, column, strobe, start = access
     if _level(dout_before, vdd, "DOUT before the 0 read") != 1:
         raise ValueError("DOUT was not high before the 0 read, so its fall is no access")
-    if not clock < column < dout or not clock < strobe < dout:
-        raise ValueError("the access read's clock, column crossing, strobe and DOUT are out of order")
+    if not clock < column < dout or not clock < start < strobe < dout:
+        raise ValueError("the access read's clock, column crossing, START, strobe and DOUT are out of order")
     for read in reads.values():
         if not read.edge < read.start < read.crossing or not read.start < read.strobe < read.edge + 10e-9:
             raise ValueError(f"read {read.index} is out of order")
     return TransistorRun(tuple(reads[index] for index in sorted(reads)), code, ready, calfail, dout - clock,
-                         strobe - column)
+                         strobe - column, strobe - start)
 
 
 def transistor_trials(run, latch_lag, vdd):

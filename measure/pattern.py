@@ -46,13 +46,22 @@ def calibrated_code(record, schedule, vdd):
     return sum((at(record, column(record, f"code{bit}"), time) > vdd / 2) << bit for bit in range(4))
 
 
-def strobe_lag(record, schedule, vdd):
-    """Time from the replica RBL falling through VDD/2 to STROBE rising through it, at the schedule's row 15 read."""
+def strobe_lag(record, schedule, vdd, rbl="xrep.rbl"):
+    """Time from an RBL (the replica's unless named) falling through VDD/2 to STROBE rising through it, at the
+    schedule's row 15 read."""
     start = edge_time(schedule, schedule["strobe_lag_edge"])
     stop = start + schedule["period_ns"] * 1e-9
-    rbl = crossing(record, column(record, "xrep.rbl"), vdd / 2, start, stop, rising=False)
+    falling = crossing(record, column(record, rbl), vdd / 2, start, stop, rising=False)
     strobe = crossing(record, column(record, "strobe"), vdd / 2, start, stop, rising=True)
-    return strobe - rbl
+    return strobe - falling
+
+
+def column_lag(record, schedule, vdd):
+    """Strobe lag after data column 0's RBL at the same read, which must expect 0 in bit 0."""
+    read = [read for read in schedule["reads"] if read["edge"] == schedule["strobe_lag_edge"]]
+    if len(read) != 1 or read[0]["expect"] & 1:
+        raise ValueError("the strobe lag read does not expect a 0 in bit 0")
+    return strobe_lag(record, schedule, vdd, rbl="xcol0.rbl")
 
 
 def main():
@@ -63,6 +72,7 @@ def main():
     print(f"errors = {read_errors(record, schedule, vdd)}")
     print(f"cal_write_bits = {untouched_errors(record, schedule, vdd)}")
     print(f"strobe_lag_ps = {1e12 * strobe_lag(record, schedule, vdd):.1f}")
+    print(f"column_lag_ps = {1e12 * column_lag(record, schedule, vdd):.1f}")
     print(f"code = {calibrated_code(record, schedule, vdd)}")
 
 

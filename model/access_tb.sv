@@ -17,6 +17,7 @@ module access_tb;
     real         fall_time;
     real         use_vdd;
     real         use_temp;
+    real         crossing;
     int          cycles = 0;
 
     glert_macro_model model (
@@ -70,11 +71,12 @@ module access_tb;
         if ($value$plusargs("use_vdd=%f", use_vdd)) vdd = use_vdd;
         if ($value$plusargs("use_temp=%f", use_temp)) model.temp = use_temp;
 
-        // the slowest 0 read: row 15 at 0 under 15 rows at 1, after a read of 1s
-        for (int row = 0; row < 15; row++) access(1'b1, row[3:0], 16'hffff);
-        access(1'b1, 4'd15, 16'h0000);
-        access(1'b0, 4'd0, 16'h0000);
+        // Row 0 at 0 under 15 rows at 1, read right after a read of row 15, so that all four address bits change
+        // and DOUT falls from 1. Calibration ends on row 15 in the same way.
+        access(1'b1, 4'd0, 16'h0000);
+        for (int row = 1; row < 16; row++) access(1'b1, row[3:0], 16'hffff);
         access(1'b0, 4'd15, 16'h0000);
+        access(1'b0, 4'd0, 16'h0000);
         @(posedge clk);
         edge_time = $realtime;
         #0.2 ce = 1'b0;
@@ -89,13 +91,21 @@ module access_tb;
         disable fork;
         if (fall_time == 0.0) @(posedge clk);
         if (dout !== 16'h0000 || fall_time == 0.0)
-            $fatal(1, "access_tb: row 15 read as %h at code %0d, no access time", dout, model.code);
+            $fatal(1, "access_tb: row 0 read as %h at code %0d, no access time", dout, model.code);
+        if (model.launch_row !== 4'd0 || model.launch_change !== 1'b1)
+            $fatal(1, "access_tb: the timed read is not row 0 after an address change");
+
+        // the replica with the address steady, as in calibration, at the supply and temperature of use
+        crossing = model.discharge_start()
+                 + model.discharge(model.parameter_at(model.C_RBL_REPLICA), model.parameter_at(model.I_READ_REPLICA), 15)
+                 - model.parameter_at(model.CLK_TO_START);
 
         $display("code = %0d", model.code);
         $display("calfail = %0d", calfail);
         $display("access_ns = %.4f", fall_time - edge_time);
-        $display("crossing_ns = %.4f", model.crossing_after_start * 1e9);
-        $display("lag_ps = %.1f", (model.strobe_after_start - model.crossing_after_start) * 1e12);
+        $display("crossing_ns = %.4f", crossing * 1e9);
+        $display("lag_ps = %.1f", (model.strobe_at(model.code) - crossing) * 1e12);
+        $display("column_lag_ps = %.1f", (model.read_strobe - model.data_crossing[0]) * 1e12);
         $finish;
     end
 

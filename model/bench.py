@@ -4,8 +4,12 @@
 Runs under signoff as a command bench, once a corner. model/fit.py runs the block simulations and writes the
 parameter file, Icarus runs the model's testbench (model/access_tb.sv) on it, and benches/model_read.inc runs the
 transistor read path: timing block, decoder, delay line, the extracted replica and one extracted data column, the
-other 15 columns as loads, and the controller in d_cosim, which calibrates against the replica before one 0 read.
-Figures are printed as name = number; the trials and the wall time of each part as plain lines.
+other 15 columns as loads, and the controller in d_cosim, which calibrates against the replica before one 0 read
+of row 0 right after row 15. Figures are printed as name = number; the trials and the wall time of each part as
+plain lines.
+
+A delay line that is not monotonic or misses a strobe gives the model no parameters. The bench then says why in a
+plain line and prints the model's figures as values that fail their rows (BROKEN_LINE), and runs nothing further.
 """
 
 import os
@@ -27,6 +31,8 @@ SOURCES = ("rtl/glert_ctrl.sv", "model/glert_macro_model.sv", "model/access_tb.s
 COSIM = ROOT / "build" / "rtl" / "glert_ctrl_cosim.so"
 # the model's testbench waits on DOUT, so a read that never moves it would run the clock forever
 MODEL_SECONDS = 120
+# a strobe 10 ns ahead of the crossing, no access within the clock period, and errors of a whole figure
+BROKEN_LINE = {"lag_ps": -10000.0, "access_ns": 10.0, "access_error_pct": 100.0, "crossing_error_pct": 100.0}
 
 
 def run(command, log, cwd=ROOT, timeout=None):
@@ -65,7 +71,7 @@ def controller_block(folder):
 
 def transistor_run(folder, vdd, temp, ibias, separator):
     block = controller_block(folder)
-    lines = fit.register_ic() + fit.column_ic("xcol", 15, separator) + fit.latch_ic(("xcol", "xrep"), separator)
+    lines = fit.register_ic() + fit.column_ic("xcol", 0, separator) + fit.latch_ic(("xcol", "xrep"), separator)
     path = drift.write_deck(folder, "read", "glert model transistor read path", vdd, temp,
                             f".param ibias={ibias:.6g}\n" + "\n".join(lines) + f"\n.include {block}\n",
                             "model_read.inc")
@@ -74,6 +80,35 @@ def transistor_run(folder, vdd, temp, ibias, separator):
         return compare.parse_read(text, vdd)
     except ValueError as error:
         raise SystemExit(f"model: {error}, see {path.with_suffix('.log')}") from None
+
+
+def block_figures(values, extras, ibias):
+    figures = {
+        "clk_to_rden_ps": values["clk_to_rden"] * 1e12,
+        "clk_to_start_ps": values["clk_to_start"] * 1e12,
+        "rden_to_rwl_ps": values["rden_to_rwl"] * 1e12,
+        "rwl_edge_ps": values["rwl_edge"] * 1e12,
+        "clk_to_select_ps": values["clk_to_select"] * 1e12,
+        "select_to_rwl_ps": values["select_to_rwl"] * 1e12,
+        "clk_to_rwl_change_transistor_ps": max(extras["clk_to_rwl_up"], extras["clk_to_rwl_down"]) * 1e12,
+        "c_rbl_ff": values["c_rbl"] * 1e15,
+        "c_rbl_replica_ff": values["c_rbl_replica"] * 1e15,
+        "i_read_ua": values["i_read"] * 1e6,
+        "i_read_replica_ua": values["i_read_replica"] * 1e6,
+        "i_leak_pa": values["i_leak"] * 1e12,
+        "i_keeper_ua": values["i_keeper"] * 1e6,
+        "t_latch_ps": values["t_latch"] * 1e12,
+        "t_dout_ps": values["t_dout"] * 1e12,
+    }
+    if "broken" not in extras:
+        figures["t0_ps"] = (values["t0_a"] + values["t0_b"] / ibias) * 1e12
+        figures["step_ps"] = 1e12 / (values["step_g0"] + values["step_g1"] * ibias)
+    return figures
+
+
+def print_figures(figures):
+    for key, value in figures.items():
+        print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
 
 
 def main():
@@ -86,9 +121,23 @@ def main():
 
     began = time.monotonic()
     values, extras, block_times = fit.fit_point(folder, vdd, temp, ibias)
+    walls["block simulations"] = time.monotonic() - began
+    for direction in ("up", "down"):
+        print(f"address bits {direction}: CLK to select {extras[f'clk_to_select_{direction}'] * 1e12:.1f} ps, "
+              f"select to RWL {extras[f'select_to_rwl_{direction}'] * 1e12:.1f} ps, "
+              f"CLK to RWL {extras[f'clk_to_rwl_{direction}'] * 1e12:.1f} ps")
+
+    if "broken" in extras:
+        print(f"delay line broken, so the model has no parameters and its figures are set to fail: {extras['broken']}")
+        if extras["strobes"] is not None:
+            print("strobe times after START (ns): " + " ".join(f"{value * 1e9:.3f}" for value in extras["strobes"]))
+        for part, seconds in list(block_times.items()) + list(walls.items()):
+            print(f"wall time of {part}: {seconds:.0f} s")
+        print_figures(BROKEN_LINE | block_figures(values, extras, ibias))
+        return
+
     params = folder / "model.params"
     fit.write_params(params, corner, [(vdd, temp, values)])
-    walls["block simulations"] = time.monotonic() - began
 
     began = time.monotonic()
     try:
@@ -112,13 +161,14 @@ def main():
         if compare.search(model.trials) != model.code:
             raise ValueError(f"the model kept code {model.code}, its trials give {compare.search(model.trials)}")
         crossing = compare.crossing_after_start(transistor)
+        nearest = compare.nearest_trial(model.trials)
+        nearest_transistor = compare.nearest_trial(trials)
         figures = {
             "access_error_pct": compare.error_pct(model.access, transistor.access),
             "crossing_error_pct": compare.error_pct(model.crossing, crossing),
         }
     except ValueError as error:
         raise SystemExit(f"model: {error}") from None
-    last = transistor.reads[-1]
     figures |= {
         "code": model.code,
         "code_transistor": transistor.code,
@@ -127,24 +177,16 @@ def main():
         "crossing_ns": model.crossing * 1e9,
         "crossing_transistor_ns": crossing * 1e9,
         "lag_ps": model.lag * 1e12,
-        "lag_transistor_ps": (last.strobe - last.crossing) * 1e12,
+        # the strobe of the access read, because the last calibration read is the first at the kept code and the
+        # first read after a code change strobes late
+        "lag_transistor_ps": (transistor.strobe_after_start - crossing) * 1e12,
+        "column_lag_ps": model.column_lag * 1e12,
         "column_lag_transistor_ps": transistor.column_lag * 1e12,
-        "clk_to_rden_ps": values["clk_to_rden"] * 1e12,
-        "clk_to_start_ps": values["clk_to_start"] * 1e12,
-        "rden_to_rwl_ps": values["rden_to_rwl"] * 1e12,
-        "rwl_edge_ps": values["rwl_edge"] * 1e12,
-        "rden_to_rwl_change_ps": extras["rden_to_rwl_change"] * 1e12,
-        "c_rbl_ff": values["c_rbl"] * 1e15,
-        "c_rbl_replica_ff": values["c_rbl_replica"] * 1e15,
-        "i_read_ua": values["i_read"] * 1e6,
-        "i_read_replica_ua": values["i_read_replica"] * 1e6,
-        "i_leak_pa": values["i_leak"] * 1e12,
-        "i_keeper_ua": values["i_keeper"] * 1e6,
-        "t0_ps": (values["t0_a"] + values["t0_b"] / ibias) * 1e12,
-        "step_ps": 1e12 / (values["step_g0"] + values["step_g1"] * ibias),
-        "t_latch_ps": values["t_latch"] * 1e12,
-        "t_dout_ps": values["t_dout"] * 1e12,
-    }
+        "nearest_margin_ps": nearest.margin_ps,
+        "nearest_code": nearest.code,
+        "nearest_margin_transistor_ps": nearest_transistor.margin_ps,
+        "nearest_code_transistor": nearest_transistor.code,
+    } | block_figures(values, extras, ibias)
 
     for side, side_trials in (("model", model.trials), ("transistor", trials)):
         for index, trial in enumerate(side_trials, 1):
@@ -155,8 +197,7 @@ def main():
               + compare.marginal_trial(model.trials, trials))
     for part, seconds in list(block_times.items()) + list(walls.items()):
         print(f"wall time of {part}: {seconds:.0f} s")
-    for key, value in figures.items():
-        print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

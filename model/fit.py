@@ -7,8 +7,10 @@ own supply and temperature, or alone with --points for a grid of supply and temp
     python3 model/fit.py --points 1.62:-40,1.8:27,1.98:85 --out build/model/ss.params
 
 Each point runs four decks: benches/model_rbl.inc (read bitline capacitance, read, leak and keeper currents, STROBE
-to DOUT), benches/model_path.inc (CLK to RDEN and START, RDEN to RWL), benches/drift_latch.inc (the latch lag) and
-benches/drift_delay.inc (the delay line at IBIAS nominal and 15% off both ways).
+to DOUT), benches/model_path.inc (CLK to RDEN and START, RDEN to RWL, and after an address change CLK to the row
+select and the select to RWL), benches/drift_latch.inc (the latch lag) and benches/drift_delay.inc (the delay line
+at IBIAS nominal and 15% off both ways). A delay line that is not monotonic or misses a strobe gives no parameters:
+fit_point returns the reason, and the parameter file is not written.
 """
 
 import argparse
@@ -25,8 +27,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 import drift  # noqa: E402
 from measure import model as arithmetic  # noqa: E402
 
-NAMES = ("clk_to_rden", "clk_to_start", "rden_to_rwl", "rwl_edge", "c_rbl", "c_rbl_replica", "i_read",
-         "i_read_replica", "i_leak", "i_keeper", "t0_a", "t0_b", "step_g0", "step_g1", "t_latch", "t_dout")
+NAMES = ("clk_to_rden", "clk_to_start", "rden_to_rwl", "rwl_edge", "clk_to_select", "select_to_rwl", "c_rbl",
+         "c_rbl_replica", "i_read", "i_read_replica", "i_leak", "i_keeper", "t0_a", "t0_b", "step_g0", "step_g1",
+         "t_latch", "t_dout")
+PATH_FIGURES = ("clk_to_rden", "clk_to_start", "rden_to_rwl", "rwl_edge", "clk_to_select_up", "clk_to_rwl_up",
+                "clk_to_select_down", "clk_to_rwl_down", "select_to_rwl_up", "select_to_rwl_down")
 TOLERANCE = 0.15
 ROWS = 16
 REGISTERS = ["rd", "wr"] + [f"a{index}" for index in range(4)] + [f"d{index}" for index in range(16)]
@@ -109,17 +114,24 @@ def bitline(folder, name, vdd, temp, separator):
 
 
 def read_path(folder, name, vdd, temp, ibias, separator):
-    lines = register_ic() + column_ic("xcol", 15, separator) + latch_ic(("xcol", "xrep"), separator)
+    lines = register_ic() + column_ic("xcol", 15, separator) + column_ic("xcol_select", 15, separator)
+    lines += latch_ic(("xcol", "xrep", "xcol_select", "xrep_select"), separator)
     path = drift.write_deck(folder, f"path_{name}", f"glert model read path timing, {name}", vdd, temp,
                             f".param ibias={ibias:.6g}\n" + "\n".join(lines) + "\n", "model_path.inc")
     text = drift.simulate(folder, path)
     log = path.with_suffix(".log")
-    values = {key: drift.figure(text, key, log)
-              for key in ("clk_to_rden", "clk_to_start", "rden_to_rwl", "rwl_edge", "rden_to_rwl_change")}
-    for key, value in values.items():
+    figures = {key: drift.figure(text, key, log) for key in PATH_FIGURES}
+    for key, value in figures.items():
         if not 0 < value < 5e-9:
             raise SystemExit(f"model: {key} = {value} in {log} is not within the clock's high phase")
-    return values
+
+    # the row select after an address change, from the direction whose select and row driver end later
+    direction = max(("up", "down"), key=lambda way: figures[f"clk_to_select_{way}"] + figures[f"select_to_rwl_{way}"])
+    values = {key: figures[key] for key in ("clk_to_rden", "clk_to_start", "rden_to_rwl", "rwl_edge")}
+    values["clk_to_select"] = figures[f"clk_to_select_{direction}"]
+    values["select_to_rwl"] = figures[f"select_to_rwl_{direction}"]
+    extras = {key: figures[key] for key in PATH_FIGURES[4:]}
+    return values, extras
 
 
 def latch(folder, name, vdd, temp):
@@ -132,35 +144,91 @@ def latch(folder, name, vdd, temp):
     return {"t_latch": drift.figure(text, "latch_lag_ps", log) * 1e-12}
 
 
+# lines of a delay bench log that only say a strobe measure found no strobe
+MISSING_STROBE = (r"Error: measure\s+s\d+\s+trig\(TARG\) : out of interval", r"Error: &s\d+: no such variable\.")
+MARKERS = ("Error", "error:", "Timestep too small", "doAnalyses")
+
+
+def counted_stop(message, log, names):
+    """The broken line behind a stop of a delay bench that pairs strobes with START pulses by count, else None.
+
+    Such a bench stops where a strobe is missing, on its failed measures, or where one is stray, on its edge count.
+    Any other stop, and a log with any other error, is no broken line.
+    """
+    if re.search(r"strobe record at \S+ has 20 words, edges \[", message):
+        return f"a strobe is missing or stray ({message})"
+    if not message.startswith("drift: 'Error' in ") or not log.is_file():
+        return None
+    text = log.read_text()
+    for line in text.splitlines():
+        if any(marker in line for marker in MARKERS):
+            if not any(re.fullmatch(pattern, line.strip()) for pattern in MISSING_STROBE):
+                return None
+    records = re.findall(r"^strobe_times (\S+) (\S+) (\S+) (\S+)", text, flags=re.MULTILINE)
+    if len(records) != len(names):
+        return None
+    try:
+        edges = [(float(starts), float(strobes)) for _, _, starts, strobes in records]
+    except ValueError:
+        return None
+    for name, (starts, strobes) in zip(names, edges):
+        if starts != 16:
+            return None
+        if strobes != 16:
+            return f"IBIAS {name}: {strobes:g} strobes for 16 START pulses"
+    return None
+
+
 def delay(folder, name, vdd, temp, ibias):
+    """The delay line's parameters, or the reason why its line is broken."""
     currents = {"low": ibias * (1 - TOLERANCE), "nominal": ibias, "high": ibias * (1 + TOLERANCE)}
-    strobes = drift.delay_line(folder, name, vdd, temp, currents)
+    try:
+        strobes = drift.delay_line(folder, name, vdd, temp, currents)
+    except SystemExit as stop:
+        reason = counted_stop(str(stop), pathlib.Path(folder) / f"delay_{name}.log", list(currents))
+        if reason is None:
+            raise
+        return {}, {"broken": reason, "strobes": None}
+    if len(strobes) != len(currents):
+        raise SystemExit(f"model: {len(strobes)} strobe records at {name}, not {len(currents)}")
+    for (key, current), times in zip(currents.items(), strobes):
+        try:
+            reason = arithmetic.broken_line(times)
+        except ValueError as error:
+            raise SystemExit(f"model: unreadable strobe times at {name}, IBIAS {key}: {error}") from None
+        if reason:
+            return {}, {"broken": f"IBIAS {key} ({current * 1e6:.3g} uA): {reason}", "strobes": times}
     biases = list(currents.values())
     t0 = [times[0] for times in strobes]
     steps = [arithmetic.mean_step(times) for times in strobes]
     t0_a, t0_b = arithmetic.fit_t0(biases, t0)
     step_g0, step_g1 = arithmetic.fit_step(biases, steps)
-    return {"t0_a": t0_a, "t0_b": t0_b, "step_g0": step_g0, "step_g1": step_g1}
+    return {"t0_a": t0_a, "t0_b": t0_b, "step_g0": step_g0, "step_g1": step_g1}, {}
 
 
 def fit_point(folder, vdd, temp, ibias):
-    """The parameters at one supply and temperature, and the wall time of each block deck."""
+    """The parameters at one supply and temperature, the extra figures and the wall time of each block deck.
+
+    A broken delay line leaves the delay parameters out and puts its reason in the extras under "broken".
+    """
     folder = pathlib.Path(folder)
     (folder / ".spiceinit").write_text(drift.SPICEINIT)
     separator = joint(drift.environment("SIGNOFF_NETLIST"))
     name = label(vdd, temp)
     values = {}
+    extras = {}
     times = {}
-    for part, run in (("bitline", lambda: bitline(folder, name, vdd, temp, separator)),
+    for part, run in (("bitline", lambda: (bitline(folder, name, vdd, temp, separator), {})),
                       ("path", lambda: read_path(folder, name, vdd, temp, ibias, separator)),
-                      ("latch", lambda: latch(folder, name, vdd, temp)),
+                      ("latch", lambda: (latch(folder, name, vdd, temp), {})),
                       ("delay", lambda: delay(folder, name, vdd, temp, ibias))):
         began = time.monotonic()
-        values.update(run())
+        found, more = run()
+        values.update(found)
+        extras.update(more)
         times[part] = time.monotonic() - began
-    extras = {"rden_to_rwl_change": values.pop("rden_to_rwl_change")}
     missing = [key for key in NAMES if key not in values]
-    if missing:
+    if missing and "broken" not in extras:
         raise SystemExit(f"model: no {', '.join(missing)} at {name}")
     return values, extras, times
 
@@ -203,7 +271,10 @@ def main():
         points = [(float(drift.environment("SIGNOFF_VDD")), float(drift.environment("SIGNOFF_TEMP")))]
     fitted = []
     for vdd, temp in points:
-        values, _, _ = fit_point(folder, vdd, temp, ibias)
+        values, extras, _ = fit_point(folder, vdd, temp, ibias)
+        if "broken" in extras:
+            raise SystemExit(f"model: no parameters at {vdd:g} V, {temp:g} C, the delay line is broken: "
+                             f"{extras['broken']}")
         fitted.append((vdd, temp, values))
     write_params(options.out or folder / "model.params", corner, fitted)
 

@@ -18,12 +18,12 @@ module glert_macro_model #(
     input  real         IBIAS
 );
 
-    localparam int NAMES = 18;
+    localparam int NAMES = 20;
     localparam int POINTS = 9;
 
     typedef enum int {
-        CLK_TO_RDEN, CLK_TO_START, RDEN_TO_RWL, RWL_EDGE, C_RBL, C_RBL_REPLICA, I_READ, I_READ_REPLICA, I_LEAK, I_KEEPER,
-        T0_A, T0_B, STEP_G0, STEP_G1, T_LATCH, T_DOUT, POINT_VDD, POINT_TEMP
+        CLK_TO_RDEN, CLK_TO_START, RDEN_TO_RWL, RWL_EDGE, CLK_TO_SELECT, SELECT_TO_RWL, C_RBL, C_RBL_REPLICA, I_READ,
+        I_READ_REPLICA, I_LEAK, I_KEEPER, T0_A, T0_B, STEP_G0, STEP_G1, T_LATCH, T_DOUT, POINT_VDD, POINT_TEMP
     } name_t;
 
     // fitted points, one row of parameters each
@@ -37,10 +37,15 @@ module glert_macro_model #(
     logic        cal;
     logic [3:0]  code;
 
+    // The address register takes ADDR, or row 15 under CAL, at every edge, and a read whose row differs from the
+    // one registered at the edge before waits for the new row's select.
+    logic [3:0]  address;
+
     // read in flight, set at the rising edge
     int          launches = 0;
     logic        launch_cal;
     logic [3:0]  launch_row;
+    logic        launch_change;
     logic [3:0]  launch_code;
     real         launch_time;
 
@@ -49,6 +54,7 @@ module glert_macro_model #(
     real  strobe_after_start;
     real  replica_margin;
     real  data_crossing [16];
+    real  read_wordline;
     real  read_strobe;
     real  restored_column [16];
     event trial_done;
@@ -72,6 +78,8 @@ module glert_macro_model #(
             CLK_TO_START:   return "clk_to_start";
             RDEN_TO_RWL:    return "rden_to_rwl";
             RWL_EDGE:       return "rwl_edge";
+            CLK_TO_SELECT:  return "clk_to_select";
+            SELECT_TO_RWL:  return "select_to_rwl";
             C_RBL:          return "c_rbl";
             C_RBL_REPLICA:  return "c_rbl_replica";
             I_READ:         return "i_read";
@@ -189,15 +197,26 @@ module glert_macro_model #(
         return t0 + trial_code * step;
     endfunction
 
-    // RWL at half VDD after the edge
+    // RWL at half VDD after the edge, row steady
     function automatic real wordline_at();
         return parameter_at(CLK_TO_RDEN) + parameter_at(RDEN_TO_RWL);
     endfunction
 
+    // after an address change, the later of RDEN and the new row's select drives RWL
+    function automatic real wordline_after_change();
+        real selected;
+        selected = parameter_at(CLK_TO_SELECT) + parameter_at(SELECT_TO_RWL);
+        return (selected > wordline_at()) ? selected : wordline_at();
+    endfunction
+
     // The read current follows RWL up its upper edge. Taken as a ramp from RWL at half VDD to full current at
     // 90%, it removes the charge of half that time at full current, so the discharge counts from the ramp's middle.
+    function automatic real discharge_from(real wordline);
+        return wordline + parameter_at(RWL_EDGE) / 2.0;
+    endfunction
+
     function automatic real discharge_start();
-        return wordline_at() + parameter_at(RWL_EDGE) / 2.0;
+        return discharge_from(wordline_at());
     endfunction
 
     // RBL at half VDD after RWL: read current into the RBL capacitance against the leakage of the cells at 1
@@ -233,12 +252,14 @@ module glert_macro_model #(
 
     // input registers with the READY gate and the CAL override
     always @(posedge CLK) begin
+        address <= cal ? 4'd15 : ADDR;
         if (cal || (READY && CE && !WE)) begin
-            launches    <= launches + 1;
-            launch_cal  <= cal;
-            launch_row  <= cal ? 4'd15 : ADDR;
-            launch_code <= code;
-            launch_time <= $realtime * 1e-9;
+            launches      <= launches + 1;
+            launch_cal    <= cal;
+            launch_row    <= cal ? 4'd15 : ADDR;
+            launch_change <= (cal ? 4'd15 : ADDR) !== address;
+            launch_code   <= code;
+            launch_time   <= $realtime * 1e-9;
         end else if (READY && CE) begin
             array[ADDR] <= DIN;
         end
@@ -251,12 +272,12 @@ module glert_macro_model #(
         logic        replica_reads_one;
 
         start = parameter_at(CLK_TO_START);
-        wordline = wordline_at();
+        wordline = launch_change ? wordline_after_change() : wordline_at();
         strobe = start + strobe_at(launch_code);
         falling = HALF_PERIOD;
 
         for (int column = 0; column < 16; column++) begin
-            data_crossing[column] = discharge_start() + discharge(parameter_at(C_RBL), parameter_at(I_READ),
+            data_crossing[column] = discharge_from(wordline) + discharge(parameter_at(C_RBL), parameter_at(I_READ),
                                                          ones_beside(column, launch_row));
             if (array[launch_row][column] === 1'b1)
                 value[column] = (launch_time + wordline < restored_column[column]) ? 1'bx : 1'b1;
@@ -267,11 +288,13 @@ module glert_macro_model #(
         end
 
         // the replica reads 0 only at row 15, and its other 15 cells hold 1
-        crossing_after_start = discharge_start() + discharge(parameter_at(C_RBL_REPLICA), parameter_at(I_READ_REPLICA), 15)
+        crossing_after_start = discharge_from(wordline)
+                             + discharge(parameter_at(C_RBL_REPLICA), parameter_at(I_READ_REPLICA), 15)
                              + replica_shift - start;
         strobe_after_start = strobe - start;
         replica_margin = strobe_after_start - crossing_after_start - parameter_at(T_LATCH);
         replica_reads_one = (launch_row != 4'd15) || replica_margin < 0.0;
+        read_wordline = wordline;
         read_strobe = strobe;
 
         // a strobe after the falling edge meets RBL on its way back to VDD
@@ -282,7 +305,7 @@ module glert_macro_model #(
 
         for (int column = 0; column < 16; column++)
             if (array[launch_row][column] !== 1'b1)
-                restored_column[column] = launch_time + falling + wordline + restore();
+                restored_column[column] = launch_time + falling + wordline_at() + restore();
         if (launch_cal) -> trial_done;
 
         #((strobe < falling ? strobe + parameter_at(T_DOUT) : falling) * 1e9);

@@ -20,8 +20,8 @@ SUPPLIES = (1.62, 1.8, 1.98)
 TEMPERATURES = (-40.0, 27.0, 85.0)
 CURRENTS = (8.5e-6, 10e-6, 11.5e-6)
 SOURCES = ("rtl/glert_ctrl.sv", "model/glert_macro_model.sv", "model/access_tb.sv")
-FIELDS = ["corner", "vdd", "temp", "ibias", "use_vdd", "use_temp", "code", "calfail", "access_ns", "crossing_ns",
-          "lag_ps", "read"]
+FIGURES = ("code", "calfail", "access_ns", "crossing_ns", "lag_ps", "column_lag_ps")
+FIELDS = ["corner", "vdd", "temp", "ibias", "use_vdd", "use_temp", *FIGURES, "read"]
 
 
 def model_run(program, params, vdd, temp, ibias, use_vdd, use_temp):
@@ -33,9 +33,9 @@ def model_run(program, params, vdd, temp, ibias, use_vdd, use_temp):
         code = re.search(r"at code (\d+)", text)
         return {"code": int(code[1]) if code else "", "read": "wrong"}
     figures = dict(re.findall(r"^(\w+) = (\S+)$", text, flags=re.MULTILINE))
-    if result.returncode != 0 or not {"code", "calfail", "access_ns", "crossing_ns", "lag_ps"} <= figures.keys():
+    if result.returncode != 0 or not set(FIGURES) <= figures.keys():
         raise SystemExit(f"grid: the model stopped at {vdd} V, {temp} C, {ibias} A:\n{text}")
-    return {key: figures[key] for key in ("code", "calfail", "access_ns", "crossing_ns", "lag_ps")} | {"read": "ok"}
+    return {key: figures[key] for key in FIGURES} | {"read": "ok"}
 
 
 def main():

@@ -1,18 +1,20 @@
 #!/usr/bin/env python3
 """Types out glert_core.sp: sixteen data columns, the replica and the row-wire loads."""
 
+import sys
 from pathlib import Path
 
 ROWS = 16
 COLUMNS = 16
 ROW_WIRE_FF = 17.0  # 17 cell widths of 5.0 um at 0.2 fF/um
+ENTRY_WIRE_FF = 1.0  # one cell width of 5.0 um at 0.2 fF/um, from the decoder to the first column
 
 
 def names(prefix):
     return " ".join(f"{prefix}{i}" for i in range(ROWS))
 
 
-def main():
+def core(wire_ff):
     rows = f"{names('wl')} {names('rwl')} {names('rwlb')}"
     data = " ".join(f"d{i}" for i in range(COLUMNS))
     outputs = " ".join(f"q{i}" for i in range(COLUMNS))
@@ -26,10 +28,18 @@ def main():
         lines.append(f"xcol{column} {rows} keep_n strobe wren wdone d{column} q{column} vdd vdd vss glert_column")
     lines += ["", "* replica column", f"xrep {rows} keep_n strobe rep vdd vdd vss glert_replica", "", "* row wire loads"]
     for net in rows.split() + ["keep_n", "strobe", "wren", "wdone"]:
-        lines.append(f"cw_{net} {net} vss {ROW_WIRE_FF}f")
+        lines.append(f"cw_{net} {net} vss {wire_ff}f")
     lines += [".ends", ""]
-    Path(__file__).with_name("glert_core.sp").write_text("\n".join(lines))
+    return "\n".join(lines)
 
 
 if __name__ == "__main__":
-    main()
+    # An extracted column holds its own share of every row line, so the core adds only the wire from the
+    # decoder. The supply bench runs the schematic columns, which hold none: --schematic FOLDER writes their
+    # core with the whole row estimate there.
+    if sys.argv[1:2] == ["--schematic"] and len(sys.argv) == 3:
+        (Path(sys.argv[2]) / "glert_core.sp").write_text(core(ROW_WIRE_FF))
+    elif len(sys.argv) == 1:
+        Path(__file__).with_name("glert_core.sp").write_text(core(ENTRY_WIRE_FF))
+    else:
+        sys.exit("usage: gen_core.py [--schematic FOLDER]")

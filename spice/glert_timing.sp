@@ -59,20 +59,33 @@ xreg_d13 din13 d13 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driv
 xreg_d14 din14 d14 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driver and 17 fF
 xreg_d15 din15 d15 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driver and 17 fF
 
-* phase delay
-* The enables must not rise before the previous row has turned off in the decoder. With the wide
-* slave in the address registers four stages are enough, which sets CLK to RDEN.
-xdly1 ckp dly1 vdd vss glert_timing_inv wn=0.42 wp=0.84 $ delay stage
-xdly2 dly1 dly2 vdd vss glert_timing_inv wn=0.42 wp=0.84 $ delay stage
-xdly3 dly2 dly3 vdd vss glert_timing_inv wn=0.42 wp=0.84 $ delay stage
-xdly4 dly3 clkd vdd vss glert_timing_inv wn=1.0 wp=2.0 $ three phase gates
+* row select copy
+* A copy of the slowest row select edge, switched at every rising edge and restored while CLK is low: an
+* address register whose output falls, the address complement rising, the predecoder falling from its foot
+* input and the row gate rising from its supply-end input, each at the decoder's sizes and loads. The enables
+* rise after it, so a newly addressed row is selected before its read or write wordline.
+xsel_reg sel_a ckp ckn vdd vss glert_timing_select_register $ address register copy
+xsel_inv sel_a sel_an vdd vss glert_timing_inv wn=1.2 wp=1.2 $ address complement copy
+xsel_pre vdd sel_an sel_pre_n vdd vss glert_timing_nand2 wn=1.0 wp=3.0 $ predecoder copy
+xsel_row vss sel_pre_n sel vdd vss glert_timing_nor2 wn=1.0 wp=1.68 $ row gate copy, three phase gates
+
+* row select copy loads
+xsel_a_n vss sel_a vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two predecoder nmos of 1.0 um
+xsel_a_p vdd sel_a vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two predecoder pmos of 3.0 um
+cw_sel_a sel_a vss 8.6f
+xsel_an_n vss sel_an vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second predecoder nmos
+xsel_an_p vdd sel_an vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ second predecoder pmos
+xsel_pre_n vss sel_pre_n vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three more row gate nmos of 1.0 um
+xsel_pre_p vdd sel_pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ three more row gate pmos of 1.68 um
+cw_sel_pre sel_pre_n vss 8.6f
 
 * phase gates
-xrden1 clkd rd_q rden_n vdd vss glert_timing_nand2 wn=1.5 wp=1.5 $ rden driver input
+* ckp ends the enables at the falling edge, well before the copy is restored.
+xrden1 sel ckp rd_q rden_n vdd vss glert_timing_nand3 wn=2.0 wp=0.84 $ rden driver input
 xrden2 rden_n rden vdd vss glert_timing_inv wn=1.5 wp=5.0 $ 17 read gates, keeper enable and wire
-xwren1 clkd wr_q wren_n vdd vss glert_timing_nand2 wn=2.0 wp=2.0 $ wren driver input
+xwren1 sel ckp wr_q wren_n vdd vss glert_timing_nand3 wn=2.5 wp=1.0 $ wren driver input
 xwren2 wren_n wren vdd vss glert_timing_inv wn=2.5 wp=7.0 $ 17 row gates, 16 drivers and wire
-xstart1 clkd rd_q start_n vdd vss glert_timing_nand2 wn=0.84 wp=0.84 $ start driver input
+xstart1 sel ckp rd_q start_n vdd vss glert_timing_nand3 wn=1.2 wp=0.84 $ start driver input
 xstart2 start_n start vdd vss glert_timing_inv wn=0.84 wp=2.0 $ delay line input and wire
 .ends
 
@@ -98,6 +111,25 @@ xsfp1 s ckp sfp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xsfp2 sfp q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum feedback
 .ends
 
+.subckt glert_timing_select_register q ckp ckn vdd vss wn=1.5 wp=2.8 wm=0.84 wt=0.84
+* master side held at 1
+xmp mb vss vdd vdd sky130_fd_pr__pfet_01v8 w={2*wm} l=0.15 ad={2*wm*0.29} as={2*wm*0.29} pd={2*(2*wm+0.29)} ps={2*(2*wm+0.29)} $ as the register's master, set by the instance
+xmn mb vss vss vss sky130_fd_pr__nfet_01v8 w={wm} l=0.15 ad={wm*0.29} as={wm*0.29} pd={2*(wm+0.29)} ps={2*(wm+0.29)} $ as the register's master, off
+
+* slave as in the register
+xstn mb ckp s vss sky130_fd_pr__nfet_01v8 w={wt} l=0.15 ad={wt*0.29} as={wt*0.29} pd={2*(wt+0.29)} ps={2*(wt+0.29)} $ set by the instance
+xstp mb ckn s vdd sky130_fd_pr__pfet_01v8 w={wt} l=0.15 ad={wt*0.29} as={wt*0.29} pd={2*(wt+0.29)} ps={2*(wt+0.29)} $ set by the instance
+xsn q s vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ output load, set by the instance
+xsp q s vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ output load, set by the instance
+
+* The slave's feedback stack resets s while CLK is low, its data gate held on. The pull-up half is held
+* off and kept for its load on s.
+xsfn1 s ckn sfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum feedback
+xsfn2 sfn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum feedback
+xsfp1 s ckp sfp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum feedback
+xsfp2 sfp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum feedback, off
+.ends
+
 .subckt glert_timing_inv a y vdd vss wn=0.42 wp=0.84
 xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set by the instance
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set by the instance
@@ -108,6 +140,13 @@ xna y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} 
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ series pair, set by the instance
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set by the instance
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ set by the instance
+.ends
+
+.subckt glert_timing_nor2 a b y vdd vss wn=0.42 wp=1.26
+xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set by the instance
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set by the instance
+xpa y a mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ series pair, set by the instance
+xpb mid b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ series pair, set by the instance
 .ends
 
 .subckt glert_timing_nor3 a b c y vdd vss wn=0.42 wp=1.68

@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from measure.model import (Trial, capacitance, crossing_after_start, effective_current, error_pct, fit_step, fit_t0,
-                           marginal_trial, mean_step, parse_model, parse_read, search, transistor_trials)
+from measure.model import (Trial, broken_line, capacitance, crossing_after_start, effective_current, error_pct, fit_step,
+                           fit_t0, marginal_trial, mean_step, nearest_trial, parse_model, parse_read, search,
+                           transistor_trials)
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -56,6 +57,28 @@ def test_mean_step():
         mean_step(strobes[:15])
 
 
+def test_broken_line():
+    strobes = [300e-12 + 240e-12 * code for code in range(16)]
+    assert broken_line(strobes) is None
+    missing = strobes[:9] + [math.nan] + strobes[10:]
+    assert broken_line(missing) == "no strobe at code 9"
+    # codes 13 to 15 early, as a line whose late stages fire before START
+    early = strobes[:13] + [1.17e-9, 0.14e-9, 0.17e-9]
+    assert "code 13 (1.170 ns after START) is not later than at code 12 (3.180 ns)" in broken_line(early)
+    # a repeated time is no step, and the first fault in the line is the one named
+    flat = strobes[:5] + [strobes[4]] + strobes[6:]
+    assert "code 5" in broken_line(flat)
+    assert "code 5" in broken_line(flat[:12] + [math.nan] * 4)
+    assert "code 0" in broken_line([-10e-12] + strobes[1:])
+
+
+@pytest.mark.parametrize("strobes", [[], [1e-9] * 15, [1e-9 * code for code in range(1, 16)] + ["1e-9"],
+                                     [1e-9 * code for code in range(1, 16)] + [math.inf]])
+def test_broken_line_fails_on_garbled_input(strobes):
+    with pytest.raises(ValueError):
+        broken_line(strobes)
+
+
 def test_error_is_relative_to_the_transistors():
     assert error_pct(1.1e-9, 1.0e-9) == pytest.approx(10.0)
     assert error_pct(0.9e-9, 1.0e-9) == pytest.approx(10.0)
@@ -103,15 +126,38 @@ def test_closest_trial_when_no_decision_differs():
         marginal_trial([], near_model)
 
 
+def test_nearest_trial_in_both_orders():
+    # a passing and a failing trial, each the nearest in turn; the sign is kept
+    assert nearest_trial(trials((7, 900), (3, 250), (1, -100), (2, 21))) == Trial(2, 21, True)
+    assert nearest_trial(trials((7, 900), (3, 250), (1, -20), (2, 21))) == Trial(1, -20, False)
+    assert nearest_trial(trials((7, 900), (3, 250), (1, -22), (2, 21))) == Trial(2, 21, True)
+    assert nearest_trial(trials((2, 21), (1, -22), (3, 250), (7, 900))) == Trial(2, 21, True)
+    assert nearest_trial(trials((2, 23), (1, -22), (3, 250), (7, 900))) == Trial(1, -22, False)
+    with pytest.raises(ValueError):
+        nearest_trial([])
+    with pytest.raises(ValueError):
+        nearest_trial(trials((7, 900), (3, math.nan)))
+
+
 def test_parse_model():
     run = parse_model((CASES / "model_access_tt.txt").read_text())
     assert run.code == 3
     assert run.calfail == 0
-    assert run.access == pytest.approx(1.5499e-9)
-    assert run.crossing == pytest.approx(0.5349e-9)
-    assert run.lag == pytest.approx(306.9e-12)
+    assert run.access == pytest.approx(1.5294e-9)
+    assert run.crossing == pytest.approx(0.6035e-9)
+    assert run.lag == pytest.approx(238.3e-12)
+    assert run.column_lag == pytest.approx(82.3e-12)
     assert [(trial.code, trial.reads_zero) for trial in run.trials] == [(7, True), (3, True), (1, False), (2, True)]
     assert search(run.trials) == run.code
+    assert nearest_trial(run.trials) == Trial(2, 5.2, True)
+
+
+def test_parse_model_needs_the_column_lag():
+    text = (CASES / "model_access_tt.txt").read_text()
+    with pytest.raises(ValueError):
+        parse_model(text.replace("column_lag_ps = 82.3\n", ""))
+    with pytest.raises(ValueError):
+        parse_model(text.replace("column_lag_ps = 82.3", "column_lag_ps = nan"))
 
 
 @pytest.mark.parametrize("case", ["model_access_garbled.txt", "model_access_missing.txt"])
@@ -132,17 +178,19 @@ def test_parse_read():
     run = parse_read((CASES / "model_read_tt.txt").read_text(), 1.8)
     assert run.ready and not run.calfail
     assert run.code == 3
-    assert run.access == pytest.approx(126.592e-9 - 125.003e-9)
-    assert run.column_lag == pytest.approx(126.26e-9 - 126.054e-9)
+    assert run.access == pytest.approx(116.681e-9 - 115.003e-9)
+    assert run.column_lag == pytest.approx(116.226e-9 - 116.147e-9)
+    assert run.strobe_after_start == pytest.approx(116.226e-9 - 115.386e-9)
     assert [read.code for read in run.reads] == [7, 3, 3, 1, 1, 2, 2, 3]
-    # read 7: start 95.4055 ns, crossing 96.0035 ns
-    assert crossing_after_start(run) == pytest.approx(0.598e-9, abs=1e-12)
+    # read 7: start 95.3953 ns, crossing 95.9981 ns
+    assert crossing_after_start(run) == pytest.approx(0.6028e-9, abs=1e-12)
     found = transistor_trials(run, 60.69 * PS, 1.8)
     assert [trial.code for trial in found] == [7, 3, 1, 2]
     assert [trial.reads_zero for trial in found] == [True, True, False, True]
-    # trial 4: strobe 96.0716 ns against the crossing at 96.0035 ns and a 60.69 ps lag
-    assert found[3].margin_ps == pytest.approx(68.1 - 60.69, abs=0.05)
+    # trial 4: strobe 96.0628 ns against the crossing at 95.9981 ns and a 60.69 ps lag
+    assert found[3].margin_ps == pytest.approx(64.7 - 60.69, abs=0.05)
     assert search(found) == run.code
+    assert nearest_trial(found) is found[3]
 
 
 @pytest.mark.parametrize("case", ["model_read_missing.txt", "model_read_midrail.txt"])
@@ -154,8 +202,95 @@ def test_parse_read_fails_on_bad_input(case):
 def test_parse_read_fails_without_a_falling_dout():
     text = (CASES / "model_read_tt.txt").read_text()
     with pytest.raises(ValueError):
-        parse_read(text.replace("access 1.25003E-07 1.26592E-07 1.80018", "access 1.25003E-07 1.26592E-07 0.0001"), 1.8)
+        parse_read(text.replace("access 1.15003E-07 1.16681E-07 1.8", "access 1.15003E-07 1.16681E-07 0.0001"), 1.8)
     with pytest.raises(ValueError):
-        parse_read(text.replace("access 1.25003E-07 1.26592E-07", "access 1.25003E-07 nan"), 1.8)
+        parse_read(text.replace("access 1.15003E-07 1.16681E-07", "access 1.15003E-07 nan"), 1.8)
+    with pytest.raises(ValueError):
+        parse_read(text.replace("access 1.15003E-07 1.16681E-07", "access 1.15003E-07 1.16001E-07"), 1.8)
+    # START after the strobe, or a line without START
+    with pytest.raises(ValueError):
+        parse_read(text.replace("1.16226E-07 1.15386E-07", "1.16226E-07 1.16386E-07"), 1.8)
+    with pytest.raises(ValueError):
+        parse_read(text.replace("1.16226E-07 1.15386E-07", "1.16226E-07"), 1.8)
     with pytest.raises(ValueError):
         parse_read("", 1.8)
+
+
+def fit_module():
+    import sys
+    sys.path.insert(0, str(Path(__file__).parent.parent / "model"))
+    import fit
+    return fit
+
+
+def test_fit_takes_a_broken_line_as_a_reason(monkeypatch):
+    fit = fit_module()
+    line = tuple(300e-12 + 240e-12 * code for code in range(16))
+    missing = line[:14] + (math.nan, math.nan)
+    monkeypatch.setattr(fit.drift, "delay_line", lambda *args: [line, missing, line])
+    values, extras = fit.delay(Path("."), "1v8_27", 1.8, 27, 10e-6)
+    assert values == {}
+    assert extras["broken"] == "IBIAS nominal (10 uA): no strobe at code 14"
+    assert extras["strobes"] == missing
+
+    monkeypatch.setattr(fit.drift, "delay_line", lambda *args: [line, line, line[:3] + (line[1],) + line[4:]])
+    assert "IBIAS high (11.5 uA): the strobe at code 3" in fit.delay(Path("."), "1v8_27", 1.8, 27, 10e-6)[1]["broken"]
+
+    monkeypatch.setattr(fit.drift, "delay_line", lambda *args: [line, line, line])
+    values, extras = fit.delay(Path("."), "1v8_27", 1.8, 27, 10e-6)
+    assert extras == {}
+    assert 1 / (values["step_g0"] + values["step_g1"] * 10e-6) == pytest.approx(240e-12)
+
+
+def test_fit_stops_on_a_failed_or_garbled_delay_bench(monkeypatch):
+    fit = fit_module()
+
+    def stop(message):
+        def delay_line(*args):
+            raise SystemExit(message)
+        return delay_line
+
+    # a bench that pairs by count and misses a strobe: a broken line
+    monkeypatch.setattr(fit.drift, "delay_line", stop("drift: strobe record at 1v8_27 has 20 words, edges [16.0, 15.0]: 0"))
+    assert "missing or stray" in fit.delay(Path("."), "1v8_27", 1.8, 27, 10e-6)[1]["broken"]
+    for message in ("drift: ngspice failed on delay_1v8_27.sp (exit 1), see delay_1v8_27.log",
+                    "drift: unparsed strobe record at 1v8_27: 0 1e-05 16 16 x",
+                    "drift: strobe record at 1v8_27 has 12 words, edges [16.0, 16.0]: 0"):
+        monkeypatch.setattr(fit.drift, "delay_line", stop(message))
+        with pytest.raises(SystemExit):
+            fit.delay(Path("."), "1v8_27", 1.8, 27, 10e-6)
+
+    line = tuple(300e-12 + 240e-12 * code for code in range(16))
+    monkeypatch.setattr(fit.drift, "delay_line", lambda *args: [line, line])
+    with pytest.raises(SystemExit):
+        fit.delay(Path("."), "1v8_27", 1.8, 27, 10e-6)
+    monkeypatch.setattr(fit.drift, "delay_line", lambda *args: [line, line, line[:15]])
+    with pytest.raises(SystemExit):
+        fit.delay(Path("."), "1v8_27", 1.8, 27, 10e-6)
+
+
+def test_fit_takes_failed_strobe_measures_as_a_broken_line(monkeypatch, tmp_path):
+    fit = fit_module()
+    text = (CASES / "model_delay_missing.log").read_text()
+    log = tmp_path / "delay_1v8_27.log"
+
+    def stop(*args):
+        raise SystemExit(f"drift: 'Error' in {log}")
+
+    monkeypatch.setattr(fit.drift, "delay_line", stop)
+    log.write_text(text)
+    values, extras = fit.delay(tmp_path, "1v8_27", 1.8, 27, 10e-6)
+    assert values == {}
+    assert extras["broken"] == "IBIAS low: 8 strobes for 16 START pulses"
+
+    # any other error, a START count off 16, a lost record or no log at all is a failed run
+    for garbled in (text + "Error: no such vector v(strobe)\n", text + "doAnalyses: TRAN:  Timestep too small\n",
+                    text.replace("strobe_times 0 8.5E-06 16 8", "strobe_times 0 8.5E-06 15 8"),
+                    text.replace("strobe_times 2 ", "strobe_record 2 "),
+                    text.replace("strobe_times 0 8.5E-06 16 8", "strobe_times 0 8.5E-06 16 x")):
+        log.write_text(garbled)
+        with pytest.raises(SystemExit):
+            fit.delay(tmp_path, "1v8_27", 1.8, 27, 10e-6)
+    log.unlink()
+    with pytest.raises(SystemExit):
+        fit.delay(tmp_path, "1v8_27", 1.8, 27, 10e-6)

@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from measure.pattern import calibrated_code, read_errors, strobe_lag, untouched_errors
+from measure.pattern import calibrated_code, column_lag, read_errors, strobe_lag, untouched_errors
 from measure.record import read_record
 
 VDD = 1.8
@@ -151,3 +153,59 @@ def test_calibrated_code_needs_every_bit():
     del record["code2"]
     with pytest.raises(KeyError):
         calibrated_code(record, SCHEDULE, VDD)
+
+
+CASES = Path(__file__).parent / "cases"
+COLUMN_SCHEDULE = LAG_SCHEDULE | {"reads": [{"edge": 1, "row": 15, "expect": 0xAAAA}]}
+
+
+def column_record(rbl_cross_ns, column_cross_ns, strobe_rise_ns, column_falls=True):
+    record = lag_record(rbl_cross_ns, strobe_rise_ns)
+    centre = column_cross_ns * 1e-9
+    ramp = np.clip(VDD / 2 - (record["time"] - centre) * VDD / 0.4e-9, 0, VDD)
+    record["xm.xcore.xcol0.rbl"] = ramp if column_falls else VDD - ramp
+    return record
+
+
+def test_column_lag_known_answer():
+    record = column_record(16.0, 16.1, 16.3)
+    assert column_lag(record, COLUMN_SCHEDULE, VDD) == pytest.approx(200e-12, abs=2e-12)
+    assert strobe_lag(record, COLUMN_SCHEDULE, VDD) == pytest.approx(300e-12, abs=2e-12)
+    record = column_record(16.1, 16.0, 16.3)
+    assert column_lag(record, COLUMN_SCHEDULE, VDD) == pytest.approx(300e-12, abs=2e-12)
+    assert strobe_lag(record, COLUMN_SCHEDULE, VDD) == pytest.approx(200e-12, abs=2e-12)
+
+
+def test_column_lag_record_file():
+    record = read_record(CASES / "pattern_column_lag.txt")
+    assert column_lag(record, COLUMN_SCHEDULE, VDD) == pytest.approx(100e-12, abs=1e-13)
+    assert strobe_lag(record, COLUMN_SCHEDULE, VDD) == pytest.approx(300e-12, abs=1e-13)
+
+
+def test_column_strobe_before_crossing_is_negative():
+    assert column_lag(column_record(16.0, 16.5, 16.3), COLUMN_SCHEDULE, VDD) == pytest.approx(-200e-12, abs=2e-12)
+
+
+def test_column_rbl_rising_fails():
+    with pytest.raises(ValueError):
+        column_lag(column_record(16.0, 16.1, 16.3, column_falls=False), COLUMN_SCHEDULE, VDD)
+
+
+def test_column_lag_needs_a_zero_in_bit_0():
+    record = column_record(16.0, 16.1, 16.3)
+    with pytest.raises(ValueError):
+        column_lag(record, LAG_SCHEDULE | {"reads": [{"edge": 1, "row": 15, "expect": 0x5555}]}, VDD)
+    with pytest.raises(ValueError):
+        column_lag(record, LAG_SCHEDULE | {"reads": [{"edge": 2, "row": 15, "expect": 0xAAAA}]}, VDD)
+
+
+def test_column_lag_needs_its_column():
+    record = column_record(16.0, 16.1, 16.3)
+    del record["xm.xcore.xcol0.rbl"]
+    with pytest.raises(KeyError):
+        column_lag(record, COLUMN_SCHEDULE, VDD)
+
+
+def test_column_lag_garbled_record_fails():
+    with pytest.raises(ValueError):
+        read_record(CASES / "pattern_column_lag_garbled.txt")

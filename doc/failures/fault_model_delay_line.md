@@ -1,19 +1,55 @@
 # Planted delay-line slip voids the model bench
 
 ## Symptom
-The planted fault fault_model draws the IBIAS mirror of every delay stage (xnstarve) 9 um wide in place of 0.9 um.
-In the CI run of 6868bed the model bench under the fault gave a lag of 116.2 ps at ff against the model_lag row's
+The first planted fault for the model_lag row drew the IBIAS mirror of every delay stage (xnstarve) 9 um wide in
+place of 0.9 um. In the CI run of 6868bed the model bench under it gave a lag of 116.2 ps at ff against the row's
 150 ps, 197.7 ps at tt and 276.8 ps at sf, but at ss the parameter fit stopped ("the strobe does not move later with
 the code") and at fs the transistor read path's 0 read never moved DOUT. signoff counts a fault as caught only when
 every run of its row gives a value, so the fault stood as not caught.
 
 ## Cause
-At ss, 1.62 V, -40 C the stretched mirror makes the last stages fire early: the delay bench's strobes at codes 12 to
-15 came 1.17, 0.14, 0.17 ns after START (IBIAS 8.5 uA) against 2.41 ns at code 11. A second slip, the mirror drawn
-1.8 um wide (its comment's ratio typed as its width), broke the line at ss in the same way, while tt and fs still
-gave lags of 313.1 and 395.3 ps. The late stages of the line are therefore sensitive to the mirror's share of the
-stage current at ss. This was seen in the fault runs only and has not been analysed in the product's own line.
+The stages of the line are not reset all at once when START falls. xpclear lifts the slow node of every stage, but
+a stage whose input tap is still high keeps its pull-down on, so the chain clears from tap0 upward, one stage after
+the other. At ss, 1.62 V, -40 C and IBIAS 8.5 uA, with the drift bench's START stimulus (benches/drift_delay.inc,
+START low for 2 ns, the code changing 1 ns into the low phase), taps 11 and 12 stay high for 1 to 1.5 ns after
+START falls from the code 12 pulse, with the drawn mirror and with the wide one alike (schematic delay line,
+a transient of that deck on the cells of the model bench's ss run, with its nodes written out).
+
+The code change releases the stop on the stage after the previous tap while that tap is still high. With the drawn
+mirror the released stage cannot pull its slow node down against xpclear and waits for START. With the mirror ten
+times wide its pull-down wins: at code 13 the slow node of stage 13 falls to 1.35 V and tap13 reaches 0.41 V by the
+time START is at half VDD, which partly discharges the tap select's pick_n, and at code 14 tap14 is already high
+when START rises. The strobes of codes 13, 14 and 15 then come 1.171, 0.139 and 0.169 ns after START, against 2.407
+ns at code 12 and 3.546 to 4.029 ns with the drawn mirror. The delay bench pairs strobes with START pulses by
+count, so the early strobes are taken as the line's. The fault needs a weak xpclear and a long chain to clear,
+which is consistent with the fit stopping at ss alone (the other corners were not simulated in this way). The fs
+failure was not analysed.
 
 ## Fix
-Not found yet. The fault stays on the pending list. A slip for this row must leave the line monotonic at every
-corner, or the bench must report a broken line as a figure the row can judge.
+The model bench no longer stops on a broken line. model/fit.py takes a missing strobe (NaN), or a strobe that is not
+later than the one at the code below, as a broken line and gives its reason in place of the delay parameters. The
+bench then prints the reason and the strobe times, sets lag_ps to -10000, access_ns to 10 and both errors to 100%,
+so every model row fails with a value, and runs neither the model nor the transistor read path. A failed ngspice
+run, a missing file or an unparsed record still stops the bench.
+
+The planted fault is now a slipped decimal point on the step capacitor of every stage (xcap in glert_delay_stage
+drawn 7.4 um wide for 0.74 um, tests/faults/delay_step_cap.patch), which makes every step about three times longer.
+The delay bench's START pulse (1.2 ns plus 0.4 ns a code) is then shorter than the strobes of the higher codes at
+tt, ss, ff and fs, so those strobes are missing and the model bench reports a broken line there. At sf every strobe
+is found, the fit succeeds and the model's lag stays within the model_lag row. The transistor read path's lag is
+the strobe of its read after calibration minus the replica crossing of the last trial, from the model bench's read
+path deck on the same cells (at sf, the bench's own lag_transistor_ps).
+
+| Corner | Strobes found at 8.5 uA | Step at 10 uA, with the slip (without) | model.lag_ps | Transistor read path: code, lag |
+|---|---|---|---|---|
+| tt | 8 of 16 | 547 ps (172.4 ps) | -10000 | 2, 807.4 ps |
+| ss | 9 of 16 | 670 ps (233.5 ps) | -10000 | 2, 1013.6 ps |
+| ff | 15 of 16 | 473 ps (142.5 ps) | -10000 | 2, 712.8 ps |
+| sf | 16 of 16 | 438 ps (147.4 ps) | 694.9 | 2, 707.7 ps |
+| fs | 5 of 16 | 640 ps (200.7 ps) | -10000 | 2, 826.5 ps |
+
+The model_lag row therefore fails at four corners and every run gives a value, but the slip is not caught at sf,
+and at ff it is caught only because the code 15 strobe at the lowest IBIAS misses the START pulse. A slip of the
+step alone cannot do better in this bench. The calibrated lag lies between the latch lag plus one step and the
+latch lag plus two steps, so a lag above 800 ps at every corner needs a step above 773 ps at ff, whose strobes from
+code 3 up then come after the end of their START pulses.
