@@ -28,8 +28,12 @@ rcode3 code3_src code3 1k
 
 xdut start code0 code1 code2 code3 ibias strobe vdd vss glert_delay
 
-* 17 sense latch clocks at 3 fF and 17 fF of wire
-cstrobe strobe vss 68f
+* 17 sense latch clocks, the core's strobe wire and the wire inside the 16 extracted columns
+xclock_p vdd strobe vdd vdd sky130_fd_pr__pfet_01v8 w=28.56 l=0.15 ad=8.282 as=8.282 pd=57.7 ps=57.7 $ 17 latches, 1.68 um each
+xclock_n vss strobe vss vss sky130_fd_pr__nfet_01v8 w=18.02 l=0.15 ad=5.226 as=5.226 pd=36.62 ps=36.62 $ 17 latches, 1.06 um each
+cw_strobe strobe vss 1f
+.include drift_loads.inc
+xstrobe_wire strobe vss drift_strobe_wire
 
 .tran 10p 171n 0 10p
 .save v(start) v(strobe) i(vvdd)

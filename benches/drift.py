@@ -17,7 +17,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.drift import Extreme, found_code, judge, worst  # noqa: E402
+from measure.drift import Extreme, faults, found_code, judge, pair_strobes, rising, worst  # noqa: E402
 
 EXTREMES = (("1v62_m40", 1.62, -40), ("1v62_85", 1.62, 85), ("1v98_m40", 1.98, -40), ("1v98_85", 1.98, 85))
 TOLERANCE = 0.15
@@ -90,6 +90,27 @@ def latch_state(netlist):
     return f".ic v({nodes[0]})={{vdd}} v({nodes[1]})=0 v({nodes[2]})=0 v(rep)={{vdd}}\n"
 
 
+def check_column_wires():
+    """The columns' wire in benches/drift_loads.inc must match the extracted column within 3%."""
+    extracted = ROOT / "build" / "extracted" / "glert_column.spice"
+    loads = ROOT / "benches" / "drift_loads.inc"
+    if not extracted.is_file():
+        raise SystemExit(f"drift: no extracted column at {extracted}; run make extracted")
+    totals = {}
+    for first, second, value in re.findall(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)", extracted.read_text(), flags=re.MULTILINE):
+        for node in (first, second):
+            totals[node] = totals.get(node, 0.0) + float(value)
+    nodes = {"wl": "wl15", "rwl": "rwl15", "rwlb": "rwlb15", "keep_n": "keep_n", "strobe": "strobe"}
+    found = dict(re.findall(r"^cw_columns_(\w+) \S+ vss (\S+)f$", loads.read_text(), flags=re.MULTILINE))
+    if set(found) != set(nodes):
+        raise SystemExit(f"drift: {loads} gives column wire on {sorted(found)}, not {sorted(nodes)}")
+    for name, node in nodes.items():
+        expected = 16 * totals.get(node, 0.0)
+        if abs(float(found[name]) * 1e-15 - expected) > 0.03 * expected:
+            raise SystemExit(f"drift: column wire on {name} is {found[name]} fF in {loads}, "
+                             f"the extraction gives {expected * 1e15:.1f} fF")
+
+
 def write_deck(folder, name, title, vdd, temp, lines, body):
     path = folder / f"{name}.sp"
     header = environment("SIGNOFF_HEADER")
@@ -139,29 +160,48 @@ def read_path(folder, label, vdd, temp, ibias):
     return values
 
 
+def strobe_times(path, vdd, label):
+    """Strobe after START for each of the 16 START pulses, by time window; nan where a pulse has no strobe or two."""
+    try:
+        lines = path.read_text().split("\n")
+        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    except (OSError, ValueError) as failure:
+        raise SystemExit(f"drift: unparsed waveform {path} at {label}: {failure}") from None
+    if len(rows) < 100 or any(len(row) != 3 for row in rows):
+        raise SystemExit(f"drift: waveform {path} at {label} is not time, START, STROBE")
+    times, start, strobe = zip(*rows)
+    try:
+        return pair_strobes(rising(times, start, vdd / 2), rising(times, strobe, vdd / 2))
+    except ValueError as failure:
+        raise SystemExit(f"drift: {path} at {label}: {failure}") from None
+
+
 def delay_line(folder, label, vdd, temp, currents):
     lines = "".join(f".csparam ibias_{name}={value:.6g}\n" for name, value in currents.items())
     path = write_deck(folder, f"delay_{label}", f"glert drift delay line, {label}", vdd, temp,
                       lines + start_stimulus(vdd), "drift_delay.inc")
     text = simulate(folder, path)
-    rows = re.findall(r"^strobe_times (.*)$", text, flags=re.MULTILINE)
-    if len(rows) != len(currents):
-        raise SystemExit(f"drift: {len(rows)} strobe records at {label}, not {len(currents)}")
+    records = re.findall(r"^strobe_record (.*)$", text, flags=re.MULTILINE)
+    if len(records) != len(currents):
+        raise SystemExit(f"drift: {len(records)} strobe records at {label}, not {len(currents)}")
     strobes = []
-    for row in rows:
+    for point, record in enumerate(records):
+        words = record.split()
+        if len(words) != 3 or words[0] != str(point):
+            raise SystemExit(f"drift: unparsed strobe record at {label}: {record}")
+        wave = folder / f"delay_{label}_{point}.data"
         try:
-            words = [float(word) for word in row.split()]
-        except ValueError:
-            raise SystemExit(f"drift: unparsed strobe record at {label}: {row}") from None
-        if len(words) != 20 or words[2] != 16 or words[3] != 16:
-            raise SystemExit(f"drift: strobe record at {label} has {len(words)} words, edges {words[2:4]}: {row}")
-        strobes.append(tuple(words[4:]))
+            (folder / words[2]).replace(wave)
+        except OSError as failure:
+            raise SystemExit(f"drift: no waveform for strobe record at {label}: {failure}") from None
+        strobes.append(strobe_times(wave, vdd, label))
     return strobes
 
 
 def main():
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     (folder / ".spiceinit").write_text(SPICEINIT)
+    check_column_wires()
     nominal = float(os.environ.get("SIGNOFF_IBIAS") or 10e-6)
     currents = {"low": nominal * (1 - TOLERANCE), "nominal": nominal, "high": nominal * (1 + TOLERANCE)}
 
@@ -173,16 +213,21 @@ def main():
             fall = HALF_PERIOD - read["clk_to_start_ns"] * 1e-9
             sets[name].append(Extreme(label, read["crossing_ns"] * 1e-9, read["latch_lag_ps"] * 1e-12, times, fall))
         nominal_set = sets["nominal"][-1]
-        steps = nominal_set.steps
+        for name in currents:
+            broken = faults(sets[name][-1])
+            if broken:
+                print(f"drift: broken line at {label}, IBIAS {name}: {broken}")
         print(f"crossing_ns_{label} = {read['crossing_ns']:.4f}")
         print(f"latch_lag_ps_{label} = {read['latch_lag_ps']:.1f}")
         print(f"clk_to_start_ns_{label} = {read['clk_to_start_ns']:.4f}")
         print(f"rden_to_rwl_ns_{label} = {read['clk_to_rwl_ns'] - read['clk_to_rden_ns']:.4f}")
-        print(f"t0_ns_{label} = {nominal_set.strobes[0] * 1e9:.4f}")
         print(f"t0_start_check_ns_{label} = {read['strobe0_ns']:.4f}")
-        print(f"step_min_ps_{label} = {min(steps) * 1e12:.1f}")
-        print(f"step_max_ps_{label} = {max(steps) * 1e12:.1f}")
-        print(f"code_{label} = {found_code(nominal_set)}")
+        if not faults(nominal_set):
+            steps = nominal_set.steps
+            print(f"t0_ns_{label} = {nominal_set.strobes[0] * 1e9:.4f}")
+            print(f"step_min_ps_{label} = {min(steps) * 1e12:.1f}")
+            print(f"step_max_ps_{label} = {max(steps) * 1e12:.1f}")
+            print(f"code_{label} = {found_code(nominal_set)}")
 
     judged = {name: judge(extremes) for name, extremes in sets.items()}
     for name, figures in judged.items():

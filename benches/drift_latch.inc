@@ -41,7 +41,8 @@ crep rep 0 10f
 .include drift_loads.inc
 xload15 idle rwl15 rwlb15 vdd vss drift_row_load
 xkeepers vdd keep_n vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46 $ 16 keepers of 0.84 um
-cw_keep_n keep_n vss 17f
+cw_keep_n keep_n vss 1f
+xkeep_wire keep_n vss drift_keep_wire
 
 
 .save v(rwl15) v(xrep.rbl) v(strobe_rep) v(rep)

@@ -1,4 +1,4 @@
-* glert drift: read path of a calibration trial, row 15 of the replica, START to the replica's crossing
+* glert drift: read path of a read of row 15 right after row 0, the replica at row 15, START to the replica's crossing
 * Included by benches/drift.py after the corner's header, the cells, .temp and .param vdd.
 
 .csparam half={vdd/2}
@@ -63,15 +63,18 @@ xload15 wl15 rwl15 rwlb15 vdd vss drift_row_load
 
 * keepers and latch clocks of the data columns, with their wires
 xkeepers vdd keep_n vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46 $ 16 keepers of 0.84 um
-cw_keep_n keep_n vss 17f
+cw_keep_n keep_n vss 1f
+xkeep_wire keep_n vss drift_keep_wire
 xclock_p vdd strobe vdd vdd sky130_fd_pr__pfet_01v8 w=28.56 l=0.15 ad=8.282 as=8.282 pd=57.7 ps=57.7 $ 17 latches, 1.68 um each
 xclock_n vss strobe vss vss sky130_fd_pr__nfet_01v8 w=18.02 l=0.15 ad=5.226 as=5.226 pd=36.62 ps=36.62 $ 17 latches, 1.06 um each
-cw_strobe strobe vss 17f
-cw_wren wren vss 17f
-cw_wdone wdone vss 17f
+cw_strobe strobe vss 1f
+xstrobe_wire strobe vss drift_strobe_wire
+cw_wren wren vss 1f
+cw_wdone wdone vss 1f
 
-* registers holding row 15 and a read from the previous trial; benches/drift.py sets the replica latch to 1
-.ic v(a0)={vdd} v(a1)={vdd} v(a2)={vdd} v(a3)={vdd} v(xtiming.rd_q)={vdd}
+* registers holding row 0 and a read from the previous cycle, so that the read of row 15 that cal forces
+* comes right after an all-bits address change; benches/drift.py sets the replica latch to 1
+.ic v(a0)=0 v(a1)=0 v(a2)=0 v(a3)=0 v(xtiming.rd_q)={vdd}
 
 .save v(clk) v(start) v(rden) v(rwl15) v(xrep.rbl) v(strobe)
 

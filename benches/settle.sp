@@ -19,10 +19,12 @@ rcode code_src code 1k
 
 xdut start code code code vss ibias strobe vdd vss glert_delay
 
-* 17 sense latch clocks and the strobe wire
+* 17 sense latch clocks, the core's strobe wire and the wire inside the 16 extracted columns
 xclock_p vdd strobe vdd vdd sky130_fd_pr__pfet_01v8 w=28.56 l=0.15 ad=8.282 as=8.282 pd=57.7 ps=57.7 $ 17 latches, 1.68 um each
 xclock_n vss strobe vss vss sky130_fd_pr__nfet_01v8 w=18.02 l=0.15 ad=5.226 as=5.226 pd=36.62 ps=36.62 $ 17 latches, 1.06 um each
-cw_strobe strobe vss 17f
+cw_strobe strobe vss 1f
+.include drift_loads.inc
+xstrobe_wire strobe vss drift_strobe_wire
 
 .save v(start) v(strobe)
 

@@ -241,3 +241,112 @@ specification and the revised plan. The cases are kept in the same form.
      - The path deck times RWL's upper edge (rwl_edge), and the model counts the discharge from its middle.
      - model bench, model_crossing row (0.02 to 3.08%); failure note "Model's replica crossing early against the
        transistors".
+
+Third round, on the read path after an address change
+-----------------------------------------------------
+
+A third reading of the specification and the architecture against runs of the landed circuit at corners gave the cases
+E1 to E13. E1 to E9 are taken into this revision; E10 to E13 (controller reset and clock gate, supply current with
+the controller, documents) are not. Two cases found while building the fixes (E14 and E15) are kept in the
+same form. Figures name their runs; ``signoff sim signoff/glert.toml BENCH --corner C`` on this revision unless the
+row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A read right after an address change raised RWL about 0.2 ns later than a calibration read, which repeats
+       row 15, because the new row's select settled after RDEN: at ss, code 2, a stored 0 on row 5 read as 1 right
+       after a read of row 10.
+     - blocks function at the lag floor
+     - RDEN, WREN and START rise after a copy of the slowest row select inside glert_timing, switched at every
+       rising edge (failure note "Timing: enables timed by a copy of the row select"). CLK to RDEN at ss grew from
+       0.53 to 1.02 ns.
+     - ``select`` bench and row ``select_order``; the macro bench reads row 15 right after row 0 and prints that
+       lag (row ``column_lag``); the drift bench reads row 15 right after row 0; the model bench reads row 0
+       right after row 15. Macro bench: strobe after the replica crossing 224.1 (ff) to 442.6 ps (ss), after data column 0's crossing
+       260.2 (ff) to 495.1 ps (fs); select bench and select_order 97.3 ps (ff) to 217.8 ps (ss).
+   * - E2
+     - T0 was mostly gate delay and moved 18 ps while the crossing moved 139 ps over temperature at tt.
+     - blocks a specification row
+     - T0 comes from a dummy read: a row driver like the decoder's, one read stack at the cell's sizes and a MOS
+       capacitor of 1.5 by 1.0 um on the dummy bitline, sensed by an inverter near half VDD, with no row gate copy
+       and one strobe inverter after the tap select.
+     - drift bench at five corners. The lowest lag after drift rose from 57.3 ps (ss) to 82.9 ps (fs) to 134.7 ps (ss), still below 150
+       ps, so ``strobe_drift_low`` stays on the pending list after three recorded attempts on this line (failure
+       note "Strobe drift of the delay line").
+   * - E3
+     - The stages' read-stack copies were 0.5 um long against the cell's 0.15 um.
+     - costs margin
+     - Each stage's read-stack copy is at the cell's sizes (0.84 by 0.15 um), its middle device on the buffered
+       START so that the clear never fights it (failure note "Delay stages that do not clear").
+     - drift bench, window rows at five corners: latch lag plus the smallest step at least 152.2 ps (fs), plus twice the
+       largest at most 606.6 ps (ss).
+   * - E4
+     - Ending the read at the strobe instead of the falling edge fails.
+     - blocks function if built
+     - Not built; code15_margin stays against the falling edge.
+     - row ``code15_margin``; see E14.
+   * - E5
+     - The data column drew a metal2 VDD strap over the read pull-downs that the replica lacked.
+     - costs margin
+     - The replica gets the same strap (layout/glert_column.tcl); both RBLs carry 18.73 fF.
+     - ``signoff run signoff/glert_column.toml`` (DRC, LVS, extraction); match bench at ss and fs on the redrawn
+       replica at 66319e1: sigma 26.4 ps (ss) and 32.9 ps (fs), no bracket error.
+   * - E6
+     - Row wires were counted twice with the extracted columns.
+     - costs margin
+     - spice/gen_core.py writes 1 fF (the wire from the decoder to the array) on each row and column line when the
+       columns are extracted, and the full 17 fF estimate with ``--schematic`` for the schematic columns (supply
+       bench). The drift, model and delay benches carry the columns' extracted wire, and benches/drift.py checks it
+       against the extraction within 3%.
+     - macro bench on the extracted columns (411.0 uA at tt), supply bench on the schematic columns (275.9 uA at tt).
+   * - E7
+     - START had no wire load and the drift bench drove it with a stronger gate than the timing block's.
+     - costs margin
+     - START carries 10 fF of wire to a local buffer in the delay line; the drift, delay and settle benches drive
+       START through the timing block's own NAND3 and inverter at its sizes.
+     - drift bench.
+   * - E8
+     - The model timed every read from the steady-address select figure.
+     - blocks the model's records
+     - The model takes the later of RDEN plus RDEN to RWL and CLK to select plus select to RWL whenever the row
+       changes.
+     - model bench, which reads row 0 right after row 15 and prints the model's data-column lag beside the
+       transistors': data column lag 208.1 / 218.0 ps (ff) to 457.1 / 417.0 ps (ss), model first.
+   * - E9
+     - The planted fault of the model row voided two of five model runs, because the benches paired strobes with
+       START pulses by count.
+     - blocks the faults check
+     - Each strobe is paired with its own START pulse by time window; a missing or out-of-order strobe is a broken
+       line whose figures fail every row of the drift and model benches. The planted fault is a slipped decimal
+       point on the step capacitor of every stage (tests/faults/delay_step_cap.patch).
+     - ``fault_model`` on the model_lag row at five corners: a broken line at each, the first missing strobe at code 2 (ss, fs) to code 5
+       (ff). The slip is caught through the broken-line
+       figures; no slip of the line was found that the model rows catch at every corner with the line intact
+       (failure note "Planted delay-line slip voids the model bench").
+   * - E14
+     - With the read phase after the row select (E1), START rises 1.02 ns after CLK at ss, and the code 15 strobe
+       with IBIAS 15% low comes 84.8 ps after CLK falls, against at least 200 ps before.
+     - costs margin (codes found at ss are 3 and 4)
+     - None in this revision. The line's largest step at ss is 1.84 times its smallest at ff, 1.98 V, 85 C,
+       so code 15 and the window's low end cannot both hold while CLK to START exceeds about 0.78 ns at ss
+       (failure note "Strobe drift of the delay line", section "Code 15 after the read phase waits for the row
+       select").
+     - row ``code15_margin`` at five corners; on the pending list.
+   * - E15
+     - The sense latch reads a marginal 0 more easily when it held 0 before. A search trial right after a passing
+       trial passed at ff with its strobe 43 ps before the replica crossing, and the macro calibrated one code low
+       (strobe lag 89.1 ps at ff, against 150 ps).
+     - blocks a specification row
+     - Every trial first reads at code 0, which leaves the replica latch at 1, and sets its own code at the next
+       edge (failure note "Replica latch history moves the calibration at ff"). READY rises at the same edge. The
+       first trial (code 7) has no code 0 read before it and can pass early only when the first passing code is 8,
+       which no corner reaches; it was left as it is.
+     - macro bench at five corners, row ``strobe_lag``: 224.1 ps at ff (code 3) against 89.1 ps (code 2) before; logic bench (0 failures of 875 checks).

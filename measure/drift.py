@@ -17,6 +17,10 @@ is judged at the ends of the quantised range, never at the one code found:
 
 The window without drift is t_A + smallest s_A and t_A + 2 x largest s_A at each extreme. Times are in seconds,
 figures in ps.
+
+A strobe that did not come is nan. A line with a missing strobe, or whose strobes do not rise with the code, is
+broken: judge() then gives every figure BROKEN_PS beyond its limit (lower bounds at -BROKEN_PS, upper bounds at
++BROKEN_PS), so that each row fails, and faults() says which codes are at fault.
 """
 
 from dataclasses import dataclass
@@ -24,11 +28,15 @@ import math
 
 CODES = 16
 LAST = CODES - 1
+BROKEN_PS = 1e6
+FIGURES = ("window_low_ps", "window_high_ps", "lag_low_ps", "lag_high_ps", "drift_ps", "code0_lead_ps",
+           "code14_lag_ps", "code15_margin_ps", "step_min_ps", "step_max_ps")
+LOWER_BOUNDS = ("window_low_ps", "lag_low_ps", "code0_lead_ps", "code14_lag_ps", "code15_margin_ps", "step_min_ps")
 
 
 @dataclass(frozen=True)
 class Extreme:
-    """One supply and temperature extreme: crossing, latch lag, strobe at every code, CLK fall; all after START."""
+    """One supply and temperature extreme: crossing, latch lag, strobe at every code (nan if missing), CLK fall."""
 
     name: str
     crossing: float
@@ -37,12 +45,14 @@ class Extreme:
     fall: float
 
     def __post_init__(self):
-        values = (self.crossing, self.latch_lag, self.fall, *self.strobes)
+        values = (self.crossing, self.latch_lag, self.fall)
         if len(self.strobes) != CODES:
             raise ValueError(f"{self.name}: {len(self.strobes)} strobe times, not {CODES}")
         if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
             raise ValueError(f"{self.name}: a time is missing or not finite")
-        if self.crossing <= 0 or self.fall <= 0 or self.strobes[0] <= 0:
+        if not all(isinstance(value, (int, float)) and not math.isinf(value) for value in self.strobes):
+            raise ValueError(f"{self.name}: a strobe time is not a number")
+        if self.crossing <= 0 or self.fall <= 0:
             raise ValueError(f"{self.name}: a time after START is not positive")
 
     @property
@@ -51,6 +61,54 @@ class Extreme:
 
     def lag(self, code):
         return self.strobes[code] - self.crossing
+
+
+def rising(times, values, level):
+    """Times at which a sampled waveform rises through level, linearly interpolated."""
+    if len(times) != len(values) or len(times) < 2:
+        raise ValueError("a waveform needs equal numbers of times and values, at least two")
+    found = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1], values[index]
+        if before < level <= after:
+            share = (level - before) / (after - before)
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
+def pair_strobes(starts, strobes):
+    """Strobe after its own START rise for each of the 16 pulses, nan where a pulse saw no strobe or more than one.
+
+    A strobe belongs to the pulse whose rise precedes it, up to the next rise, so that one missing strobe never
+    shifts the codes after it.
+    """
+    if len(starts) != CODES:
+        raise ValueError(f"{len(starts)} START pulses, not {CODES}")
+    if any(later <= earlier for earlier, later in zip(starts, starts[1:])):
+        raise ValueError("START rises are not in order")
+    ends = list(starts[1:]) + [math.inf]
+    paired = []
+    for begin, end in zip(starts, ends):
+        inside = [time - begin for time in strobes if begin <= time < end]
+        paired.append(inside[0] if len(inside) == 1 else math.nan)
+    return tuple(paired)
+
+
+def faults(extreme):
+    """Plain text naming the missing strobes and the codes out of order, or an empty string for a sound line."""
+    missing = [code for code, time in enumerate(extreme.strobes) if math.isnan(time)]
+    present = [(code, time) for code, time in enumerate(extreme.strobes) if not math.isnan(time)]
+    early = bool(present) and present[0][1] <= 0
+    disorder = [f"{earlier} to {later}" for (earlier, first), (later, second) in zip(present, present[1:])
+                if second <= first]
+    parts = []
+    if missing:
+        parts.append("no strobe at code " + ", ".join(str(code) for code in missing))
+    if early:
+        parts.append("code 0 strobe before START")
+    if disorder:
+        parts.append("codes out of order: " + ", ".join(disorder))
+    return "; ".join(parts)
 
 
 def first_pass(extreme):
@@ -83,6 +141,8 @@ def judge(extremes):
         raise ValueError("drift needs at least two extremes")
     if len({extreme.name for extreme in extremes}) != len(extremes):
         raise ValueError("an extreme is named twice")
+    if any(faults(extreme) for extreme in extremes):
+        return {name: -BROKEN_PS if name in LOWER_BOUNDS else BROKEN_PS for name in FIGURES}
 
     low = {extreme.name: extreme.latch_lag + min(extreme.steps) for extreme in extremes}
     high = {extreme.name: extreme.latch_lag + 2 * max(extreme.steps) for extreme in extremes}
@@ -103,9 +163,6 @@ def judge(extremes):
         "step_max_ps": max(max(extreme.steps) for extreme in extremes),
     }
     return {name: value * 1e12 for name, value in figures.items()}
-
-
-LOWER_BOUNDS = ("window_low_ps", "lag_low_ps", "code0_lead_ps", "code14_lag_ps", "code15_margin_ps", "step_min_ps")
 
 
 def worst(sets):

@@ -36,13 +36,13 @@ module access_tb;
 
     always #5 clk = ~clk;
 
-    // CAL holds for both cycles of a trial, so every code is read twice in a row
-    int last_trial = -1;
-    always @(model.trial_done)
-        if (model.launch_code != last_trial) begin
+    // the search's trials are the first, third, fifth and seventh CAL reads; the reads between them are at code 0
+    int cal_reads = 0;
+    always @(model.trial_done) begin
+        cal_reads++;
+        if (cal_reads % 2 == 1 && cal_reads <= 7)
             $display("trial %0d %.1f", model.launch_code, model.replica_margin * 1e12);
-            last_trial = model.launch_code;
-        end
+    end
 
     // inputs change 0.2 ns after the rising edge, as on the transistor benches
     task automatic access(input logic write, input logic [3:0] row, input logic [15:0] data);

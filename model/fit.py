@@ -144,51 +144,12 @@ def latch(folder, name, vdd, temp):
     return {"t_latch": drift.figure(text, "latch_lag_ps", log) * 1e-12}
 
 
-# lines of a delay bench log that only say a strobe measure found no strobe
-MISSING_STROBE = (r"Error: measure\s+s\d+\s+trig\(TARG\) : out of interval", r"Error: &s\d+: no such variable\.")
-MARKERS = ("Error", "error:", "Timestep too small", "doAnalyses")
-
-
-def counted_stop(message, log, names):
-    """The broken line behind a stop of a delay bench that pairs strobes with START pulses by count, else None.
-
-    Such a bench stops where a strobe is missing, on its failed measures, or where one is stray, on its edge count.
-    Any other stop, and a log with any other error, is no broken line.
-    """
-    if re.search(r"strobe record at \S+ has 20 words, edges \[", message):
-        return f"a strobe is missing or stray ({message})"
-    if not message.startswith("drift: 'Error' in ") or not log.is_file():
-        return None
-    text = log.read_text()
-    for line in text.splitlines():
-        if any(marker in line for marker in MARKERS):
-            if not any(re.fullmatch(pattern, line.strip()) for pattern in MISSING_STROBE):
-                return None
-    records = re.findall(r"^strobe_times (\S+) (\S+) (\S+) (\S+)", text, flags=re.MULTILINE)
-    if len(records) != len(names):
-        return None
-    try:
-        edges = [(float(starts), float(strobes)) for _, _, starts, strobes in records]
-    except ValueError:
-        return None
-    for name, (starts, strobes) in zip(names, edges):
-        if starts != 16:
-            return None
-        if strobes != 16:
-            return f"IBIAS {name}: {strobes:g} strobes for 16 START pulses"
-    return None
-
-
 def delay(folder, name, vdd, temp, ibias):
     """The delay line's parameters, or the reason why its line is broken."""
     currents = {"low": ibias * (1 - TOLERANCE), "nominal": ibias, "high": ibias * (1 + TOLERANCE)}
-    try:
-        strobes = drift.delay_line(folder, name, vdd, temp, currents)
-    except SystemExit as stop:
-        reason = counted_stop(str(stop), pathlib.Path(folder) / f"delay_{name}.log", list(currents))
-        if reason is None:
-            raise
-        return {}, {"broken": reason, "strobes": None}
+    # the bench pairs each strobe with its own START pulse and gives NaN where a pulse has none or two, so a
+    # broken line comes back as strobe times; any stop of the bench is a failed run
+    strobes = drift.delay_line(folder, name, vdd, temp, currents)
     if len(strobes) != len(currents):
         raise SystemExit(f"model: {len(strobes)} strobe records at {name}, not {len(currents)}")
     for (key, current), times in zip(currents.items(), strobes):

@@ -20,17 +20,20 @@ module glert_ctrl (
     logic [1:0] bit_index;
     logic [3:0] failing;
     logic [3:0] failing_next;
+    logic [3:0] trial;
 
     // rep = 1 means the trial code strobed too early, so its bit is kept
     assign failing_next = rep ? (failing | (4'd1 << bit_index)) : failing;
 
-    // a trial: code set at one edge, read at the next, rep sampled at the one after
+    // a trial: a read at code 0 at one edge, which leaves the replica's latch at 1 (code 0 strobes at least
+    // 100 ps before the replica crossing), the trial code and its read at the next, rep sampled at the one after
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state     <= LAUNCH;
             reading   <= 1'b0;
             bit_index <= 2'd3;
             failing   <= 4'd0;
+            trial     <= 4'd0;
             cal       <= 1'b0;
             ready     <= 1'b0;
             calfail   <= 1'b0;
@@ -39,22 +42,26 @@ module glert_ctrl (
             case (state)
                 LAUNCH: begin
                     cal     <= 1'b1;
-                    code    <= 4'd7;
+                    code    <= 4'd0;
+                    trial   <= 4'd7;
                     reading <= 1'b1;
                     state   <= SEARCH;
                 end
 
                 SEARCH: begin
                     if (reading) begin
+                        code    <= trial;
                         reading <= 1'b0;
                     end else begin
                         failing <= failing_next;
                         if (bit_index != 2'd0) begin
-                            code      <= failing_next | ((4'd1 << (bit_index - 2'd1)) - 4'd1);
+                            code      <= 4'd0;
+                            trial     <= failing_next | ((4'd1 << (bit_index - 2'd1)) - 4'd1);
                             bit_index <= bit_index - 2'd1;
                             reading   <= 1'b1;
                         end else if (failing_next == 4'd15) begin
-                            code    <= 4'd15;
+                            code    <= 4'd0;
+                            trial   <= 4'd15;
                             reading <= 1'b1;
                             state   <= CONFIRM;
                         end else begin
@@ -69,6 +76,7 @@ module glert_ctrl (
 
                 CONFIRM: begin
                     if (reading) begin
+                        code    <= trial;
                         reading <= 1'b0;
                     end else begin
                         calfail <= rep;

@@ -3,36 +3,45 @@
 * bias mirror
 xnbias1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long unit, so the mirror holds with vdd
 cwire_bias ibias vss 10f $ wire estimate, 50 um along the stages
+cwire_start start vss 10f $ wire estimate, 50 um along the stages at 0.2 fF/um
 
-* dummy read bitline
-* A read stack like the cell's, on start itself, discharges the node's own parasitics, and an inverter
-* with its trip a little above vdd/2 turns the crossing into tap0. The tap select and the strobe driver
-* after it add about the decoder's gate delay, so t0 follows the read path at a fraction of it, small
-* enough that code 0 leads the replica's crossing.
-xdpre drbl start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ off with start, like the keeper with keep_n
-xdrn1 drbl start drn_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the cell's read stack
+* start buffer
+* The stages' clear and stack gates hang on a local copy of start, so that start itself carries only
+* its wire and two small gates and reaches the dummy row driver early.
+xstartbuf1 start start_n vdd vss glert_delay_inv wn=0.84 wp=1.68 $ light load on start
+xstartbuf2 start_n start_local vdd vss glert_delay_inv wn=4.0 wp=8.0 $ 16 clears, 16 stack gates and the pick precharge, up before tap0 so stage 1 times like the others
+cwire_start_local start_local vss 10f $ wire estimate, 50 um along the stages
+
+* dummy read
+* A read like the replica's sets tap0: a row driver like the decoder's, one read stack at the cell's
+* sizes and a share of the read bitline's capacitance, so that code 0 follows the crossing.
+xdrow1 start drow_n vdd vss glert_delay_inv wn=0.42 wp=0.84 $ minimum, light load on start
+xdrow2 drow_n drow vdd vss glert_delay_inv wn=0.84 wp=2.0 $ fast edge, so the stack's current sets the discharge
+xdpre drbl drow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ off as the dummy row rises, like the keeper
+xdrn1 drbl drow drn_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the cell's read stack
 xdrn2 drn_mid vdd drn_foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the cell's read stack, qn high
-xdrn3 drn_foot start vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the cell's read stack
-xdsense drbl tap0 vdd vss glert_delay_inv wn=0.42 wp=2.0 $ trip a little above vdd/2, which keeps code 0 ahead of the crossing
+xdrn3 drn_foot drow vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the cell's read stack
+xdcap vss drbl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.0 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sets the share of the rbl's discharge
+xdsense drbl tap0 vdd vss glert_delay_inv wn=0.84 wp=2.0 $ trips near vdd/2 like the sense latch, fast into tap0
 
 * starved chain
-xstage1 tap0 tap1 run1 start ibias vdd vss glert_delay_stage
-xstage2 tap1 tap2 run2 start ibias vdd vss glert_delay_stage
-xstage3 tap2 tap3 run3 start ibias vdd vss glert_delay_stage
-xstage4 tap3 tap4 run4 start ibias vdd vss glert_delay_stage
-xstage5 tap4 tap5 run5 start ibias vdd vss glert_delay_stage
-xstage6 tap5 tap6 run6 start ibias vdd vss glert_delay_stage
-xstage7 tap6 tap7 run7 start ibias vdd vss glert_delay_stage
-xstage8 tap7 tap8 run8 start ibias vdd vss glert_delay_stage
-xstage9 tap8 tap9 run9 start ibias vdd vss glert_delay_stage
-xstage10 tap9 tap10 run10 start ibias vdd vss glert_delay_stage
-xstage11 tap10 tap11 run11 start ibias vdd vss glert_delay_stage
-xstage12 tap11 tap12 run12 start ibias vdd vss glert_delay_stage
-xstage13 tap12 tap13 run13 start ibias vdd vss glert_delay_stage
-xstage14 tap13 tap14 run14 start ibias vdd vss glert_delay_stage
-xstage15 tap14 tap15 run15 start ibias vdd vss glert_delay_stage
+xstage1 tap0 tap1 run1 start_local ibias vdd vss glert_delay_stage
+xstage2 tap1 tap2 run2 start_local ibias vdd vss glert_delay_stage
+xstage3 tap2 tap3 run3 start_local ibias vdd vss glert_delay_stage
+xstage4 tap3 tap4 run4 start_local ibias vdd vss glert_delay_stage
+xstage5 tap4 tap5 run5 start_local ibias vdd vss glert_delay_stage
+xstage6 tap5 tap6 run6 start_local ibias vdd vss glert_delay_stage
+xstage7 tap6 tap7 run7 start_local ibias vdd vss glert_delay_stage
+xstage8 tap7 tap8 run8 start_local ibias vdd vss glert_delay_stage
+xstage9 tap8 tap9 run9 start_local ibias vdd vss glert_delay_stage
+xstage10 tap9 tap10 run10 start_local ibias vdd vss glert_delay_stage
+xstage11 tap10 tap11 run11 start_local ibias vdd vss glert_delay_stage
+xstage12 tap11 tap12 run12 start_local ibias vdd vss glert_delay_stage
+xstage13 tap12 tap13 run13 start_local ibias vdd vss glert_delay_stage
+xstage14 tap13 tap14 run14 start_local ibias vdd vss glert_delay_stage
+xstage15 tap14 tap15 run15 start_local ibias vdd vss glert_delay_stage
 * the last stage never fires and only loads tap15 like the others
-xstage16 tap15 tap_end vss start ibias vdd vss glert_delay_stage
+xstage16 tap15 tap_end vss start_local ibias vdd vss glert_delay_stage
 
 * chain stop
 * the stage after the selected tap is stopped, so the taps beyond it stay low and draw no current
@@ -77,12 +86,12 @@ cwire_high3 high3 vss 3f $ wire estimate, one group of 4 taps
 * tap select
 * One dynamic node for all taps. Static selects sit above the tap device, so a tap that fires
 * outside the selected group finds its stack already cut off and cannot share charge with pick_n.
-xpick_pre pick_n start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores pick_n once the chain has cleared, within 0.3 ns
-xpick_keep pick_n strobe_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds pick_n against leakage, weak so a tap overrides it
-xgroup0 pick_n high0 group0 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ selects taps 0 to 3
-xgroup1 pick_n high1 group1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ selects taps 4 to 7
-xgroup2 pick_n high2 group2 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ selects taps 8 to 11
-xgroup3 pick_n high3 group3 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ selects taps 12 to 15
+xpick_pre pick_n start_local vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores pick_n and the driver gate once the chain has cleared
+xpick_keep pick_n strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds pick_n against leakage, weak so a tap overrides it
+xgroup0 pick_n high0 group0 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ selects taps 0 to 3
+xgroup1 pick_n high1 group1 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ selects taps 4 to 7
+xgroup2 pick_n high2 group2 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ selects taps 8 to 11
+xgroup3 pick_n high3 group3 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ selects taps 12 to 15
 xpick0 group0 low0 tap0 vss glert_delay_pick
 xpick1 group0 low1 tap1 vss glert_delay_pick
 xpick2 group0 low2 tap2 vss glert_delay_pick
@@ -102,36 +111,36 @@ xpick15 group3 low3 tap15 vss glert_delay_pick
 cwire_pick pick_n vss 5f $ wire estimate, 25 um along the taps
 
 * strobe driver
-xdrive1 pick_n strobe_x vdd vss glert_delay_inv wn=0.42 wp=1.5 $ light load on pick_n, rising edge timed
-xdrive2 strobe_x strobe_y vdd vss glert_delay_inv wn=2.0 wp=1.0 $ falling edge timed, drives the 9.7 um output stage
-xpdrive strobe strobe_y vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ rises into 17 latch clocks and 17 fF in about 60 ps
-xndrive strobe strobe_y vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ falling edge is the reset, not timed
+* One inverter on pick_n, so that the pick stack's discharge, a three-device stack like the read
+* stack, takes most of the gate delay after tap0 and follows the read path over temperature.
+xpdrive strobe pick_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ rises into 17 latch clocks and about 100 fF of wire
+xndrive strobe pick_n vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ falling edge is the reset, not timed
 
 .ends
 
 .subckt glert_delay_stage in out run start nbias vdd vss
 * starved stage
-* The slow node falls through two branches: a read stack like the cell's, whose current follows the
-* cell's over supply and temperature, and a mirror of IBIAS, which sets the rest. The restore
-* inverter trips near vdd/2 like the sense latch, so the stage times a swing like the rbl's.
+* The slow node falls through two branches: a read stack copy, whose current follows the cell's
+* over supply and temperature, and a mirror of IBIAS at about the copy's current, which keeps the
+* step from shrinking as fast as the read path with vdd. The restore inverter trips near vdd/2.
 xpreset slow in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets the slow node while in is low
-xpclear slow start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ resets every stage at once when start falls
+xpclear slow start vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ resets every stage at once when start falls, three times the mirror's current
 xphold slow run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds a stopped stage high, minimum
-xnswitch slow in tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the shared tail node small
-xnstarve tail nbias foot vss sky130_fd_pr__nfet_01v8 w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 1.8 times the diode, a small share so that the step follows the read stack over temperature
-xnrun foot run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, wide so the mirror source stays near vss
-xtrack1 slow in track_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ read stack copy, rwl position, long so that it matches
-xtrack2 track_mid vdd track_foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ read stack copy, qn position
-xtrack3 track_foot run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ read stack copy, stopped with the stage
-xcap vss slow vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.5 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ sets the step, about 140 ps at tt, 1.98 V, -40 C
+xnswitch slow in tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ keeps the mirror in saturation at its full current
+xnstarve tail nbias foot vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ ten times the diode's w/l at a short length, so the bias line stays light and settles fast
+xnrun foot run vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, wide so the mirror source stays near vss
+xtrack1 slow in track_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ read stack copy at the cell's sizes, rwl position
+xtrack2 track_mid start track_foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ read stack copy, qn position on start, so that the clear never fights it
+xtrack3 track_foot run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ read stack copy, stopped with the stage
+xcap vss slow vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.72 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ sets the step
 * restore inverter
 xprestore out slow vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times the nmos, trip near vdd/2
 xnrestore out slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 .ends
 
 .subckt glert_delay_pick group low tap vss
-xlow group low mid vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static select, settled while start is low
-xtap mid tap vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ timed input, at the foot so an idle stack is cut off above it
+xlow group low mid vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ static select, settled while start is low
+xtap mid tap vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ timed input, at the foot so an idle stack is cut off above it
 .ends
 
 .subckt glert_delay_inv in out vdd vss wn=0.42 wp=0.42

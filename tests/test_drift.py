@@ -1,8 +1,13 @@
+import importlib.util
 import math
+import pathlib
 
 import pytest
 
-from measure.drift import Extreme, codes_in_reach, drift, found_code, judge, worst
+from measure.drift import (BROKEN_PS, Extreme, codes_in_reach, drift, faults, found_code, judge, pair_strobes, rising,
+                           worst)
+
+CASES = pathlib.Path(__file__).parent / "cases"
 
 PS = 1e-12
 
@@ -118,3 +123,129 @@ def test_missing_or_garbled_input_fails():
         judge([line("a", 400, 40, 300, 240), line("a", 500, 40, 300, 240)])
     with pytest.raises(ValueError):
         worst([])
+
+
+def test_rising_interpolates_and_skips_falls():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 1.0, 0.0, 0.2, 1.8]
+    # rises through 0.9 at 0.9 and at 3.4375; the fall between 1 and 2 is not counted
+    assert rising(times, values, 0.9) == pytest.approx([0.9, 3.4375])
+    with pytest.raises(ValueError):
+        rising([0.0, 1.0], [0.0], 0.5)
+
+
+def starts_and_strobes():
+    starts = [1e-9 + 4e-9 * code for code in range(16)]
+    strobes = [start + 0.5e-9 + 0.2e-9 * code for code, start in enumerate(starts)]
+    return starts, strobes
+
+
+def test_pair_strobes_known_answer():
+    starts, strobes = starts_and_strobes()
+    paired = pair_strobes(starts, strobes)
+    assert paired == pytest.approx([0.5e-9 + 0.2e-9 * code for code in range(16)])
+
+
+def test_pair_strobes_keeps_codes_after_a_missing_or_doubled_strobe():
+    starts, strobes = starts_and_strobes()
+    missing = strobes[:6] + strobes[7:]
+    paired = pair_strobes(starts, missing)
+    assert math.isnan(paired[6])
+    assert paired[7] == pytest.approx(0.5e-9 + 1.4e-9)
+    doubled = sorted(strobes + [starts[3] + 3.9e-9])
+    paired = pair_strobes(starts, doubled)
+    assert math.isnan(paired[3])
+    assert paired[2] == pytest.approx(0.9e-9) and paired[4] == pytest.approx(1.3e-9)
+
+
+def test_pair_strobes_needs_sixteen_ordered_starts():
+    starts, strobes = starts_and_strobes()
+    with pytest.raises(ValueError):
+        pair_strobes(starts[:15], strobes)
+    with pytest.raises(ValueError):
+        pair_strobes(starts[:7] + [starts[8], starts[7]] + starts[9:], strobes)
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("drift_bench", pathlib.Path(__file__).parent.parent / "benches" / "drift.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_pulses(path, vdd=1.8, missing=9, garble_at=None):
+    """16 START pulses 4 ns apart, a strobe 0.5 ns + 0.2 ns a code after each START at half VDD, none at code missing.
+
+    Edges are linear over 100 ps and the samples 20 ps apart, so interpolation finds every half-VDD time exactly.
+    """
+    def ramp(time, centre, high_until):
+        rise = min(max((time - centre + 50e-12) / 100e-12, 0.0), 1.0)
+        fall = min(max((high_until + 50e-12 - time) / 100e-12, 0.0), 1.0)
+        return vdd * min(rise, fall)
+
+    starts = [1e-9 + 4e-9 * code for code in range(16)]
+    lines = ["time v(start) v(strobe)"]
+    for step in range(3300):
+        time = 7e-12 + 20e-12 * step
+        start = max(ramp(time, centre, centre + 3.7e-9) for centre in starts)
+        strobe = max([ramp(time, centre + 0.5e-9 + 0.2e-9 * code, centre + 3.7e-9)
+                      for code, centre in enumerate(starts) if code != missing] + [0.0])
+        words = [f"{time:.10e}", f"{start:.10e}", f"{strobe:.10e}"]
+        if step == garble_at:
+            words[2] = "garbled"
+        lines.append("  ".join(words))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_waveform_with_a_missing_strobe(tmp_path):
+    paired = bench().strobe_times(write_pulses(tmp_path / "missing.data"), 1.8, "case")
+    assert math.isnan(paired[9])
+    expected = [0.5e-9 + 0.2e-9 * code for code in range(16)]
+    assert [value for code, value in enumerate(paired) if code != 9] == pytest.approx(
+        [value for code, value in enumerate(expected) if code != 9], abs=1e-12)
+
+
+def test_garbled_or_absent_waveform_stops_the_bench(tmp_path):
+    with pytest.raises(SystemExit):
+        bench().strobe_times(write_pulses(tmp_path / "garbled.data", garble_at=500), 1.8, "case")
+    with pytest.raises(SystemExit):
+        bench().strobe_times(tmp_path / "absent.data", 1.8, "case")
+
+
+def test_broken_line_fails_every_row_in_either_order():
+    sound = line("sound", 400, 40, 300, 240)
+    strobes = list(line("gap", 500, 40, 300, 240).strobes)
+    strobes[15] = math.nan
+    gap = Extreme("gap", 500 * PS, 40 * PS, tuple(strobes), 4500 * PS)
+    assert faults(gap) == "no strobe at code 15"
+    assert faults(sound) == ""
+    for extremes in ([sound, gap], [gap, sound]):
+        figures = judge(extremes)
+        assert figures["lag_low_ps"] == -BROKEN_PS
+        assert figures["code15_margin_ps"] == -BROKEN_PS
+        assert figures["code0_lead_ps"] == -BROKEN_PS
+        assert figures["lag_high_ps"] == BROKEN_PS
+        assert figures["window_high_ps"] == BROKEN_PS
+    combined = worst([judge([sound, gap]), judge([sound, line("other", 400, 40, 300, 240)])])
+    assert combined["lag_low_ps"] == -BROKEN_PS and combined["lag_high_ps"] == BROKEN_PS
+
+
+def test_line_out_of_order_is_named():
+    steps = [240] * 15
+    steps[4] = -30
+    steps[10] = 0
+    crossed = line("crossed", 400, 40, 300, steps)
+    assert faults(crossed) == "codes out of order: 4 to 5, 10 to 11"
+    assert judge([crossed, line("sound", 400, 40, 300, 240)])["code15_margin_ps"] == -BROKEN_PS
+    early = line("early", 400, 40, -20, 240)
+    assert faults(early) == "code 0 strobe before START"
+
+
+def test_strobe_that_is_not_a_number_fails():
+    strobes = [300 * PS + index * 240 * PS for index in range(16)]
+    for bad in (math.inf, None, "300p"):
+        garbled = strobes[:]
+        garbled[4] = bad
+        with pytest.raises(ValueError):
+            Extreme("a", 400 * PS, 40 * PS, tuple(garbled), 4500 * PS)

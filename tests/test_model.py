@@ -250,12 +250,10 @@ def test_fit_stops_on_a_failed_or_garbled_delay_bench(monkeypatch):
             raise SystemExit(message)
         return delay_line
 
-    # a bench that pairs by count and misses a strobe: a broken line
-    monkeypatch.setattr(fit.drift, "delay_line", stop("drift: strobe record at 1v8_27 has 20 words, edges [16.0, 15.0]: 0"))
-    assert "missing or stray" in fit.delay(Path("."), "1v8_27", 1.8, 27, 10e-6)[1]["broken"]
+    # every stop of the bench is a failed run, never a broken line
     for message in ("drift: ngspice failed on delay_1v8_27.sp (exit 1), see delay_1v8_27.log",
-                    "drift: unparsed strobe record at 1v8_27: 0 1e-05 16 16 x",
-                    "drift: strobe record at 1v8_27 has 12 words, edges [16.0, 16.0]: 0"):
+                    "drift: unparsed strobe record at 1v8_27: 0 1e-05 strobe_wave_0 x",
+                    "drift: 'Error' in delay_1v8_27.log"):
         monkeypatch.setattr(fit.drift, "delay_line", stop(message))
         with pytest.raises(SystemExit):
             fit.delay(Path("."), "1v8_27", 1.8, 27, 10e-6)
@@ -267,30 +265,3 @@ def test_fit_stops_on_a_failed_or_garbled_delay_bench(monkeypatch):
     monkeypatch.setattr(fit.drift, "delay_line", lambda *args: [line, line, line[:15]])
     with pytest.raises(SystemExit):
         fit.delay(Path("."), "1v8_27", 1.8, 27, 10e-6)
-
-
-def test_fit_takes_failed_strobe_measures_as_a_broken_line(monkeypatch, tmp_path):
-    fit = fit_module()
-    text = (CASES / "model_delay_missing.log").read_text()
-    log = tmp_path / "delay_1v8_27.log"
-
-    def stop(*args):
-        raise SystemExit(f"drift: 'Error' in {log}")
-
-    monkeypatch.setattr(fit.drift, "delay_line", stop)
-    log.write_text(text)
-    values, extras = fit.delay(tmp_path, "1v8_27", 1.8, 27, 10e-6)
-    assert values == {}
-    assert extras["broken"] == "IBIAS low: 8 strobes for 16 START pulses"
-
-    # any other error, a START count off 16, a lost record or no log at all is a failed run
-    for garbled in (text + "Error: no such vector v(strobe)\n", text + "doAnalyses: TRAN:  Timestep too small\n",
-                    text.replace("strobe_times 0 8.5E-06 16 8", "strobe_times 0 8.5E-06 15 8"),
-                    text.replace("strobe_times 2 ", "strobe_record 2 "),
-                    text.replace("strobe_times 0 8.5E-06 16 8", "strobe_times 0 8.5E-06 16 x")):
-        log.write_text(garbled)
-        with pytest.raises(SystemExit):
-            fit.delay(tmp_path, "1v8_27", 1.8, 27, 10e-6)
-    log.unlink()
-    with pytest.raises(SystemExit):
-        fit.delay(tmp_path, "1v8_27", 1.8, 27, 10e-6)

@@ -33,32 +33,32 @@ successive approximation, adds one step of margin and raises READY.
 
 The data columns and the replica are simulated from their drawn layout (`layout/`), extracted by Magic with
 capacitance only, and the timing block, decoder and delay line from their schematics with estimated wire loads. The
-column and replica pass DRC, LVS and extraction in `signoff/glert_column.toml`. The figures come from the CI run of
-`.ci/run` on clean clones of revisions 092451c and 12141e2 (the same figures), except where the run says otherwise, and CI repeats every row at its
-corners. The datasheet (`doc/datasheet.md`) gives each figure with its run.
+column and replica pass DRC, LVS and extraction in `signoff/glert_column.toml`. The figures come from `signoff sim`
+runs of the benches named on this revision, and CI repeats every row at its corners. The datasheet
+(`doc/datasheet.md`) gives each figure with its run.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | Bits read wrong, checkerboard and inverse, tt, ss, ff, sf, fs | 0 | 0 at each | macro bench |
 | Bits read wrong at 1.4 V, tt (stretch) | 0 | 0 | macro bench |
-| Calibrated strobe after the replica crossing | 150 to 800 ps | 185 (tt), 373 (ss), 151 (ff), 225 (sf), 287 ps (fs) | macro bench |
-| Lag after drift over supply and temperature | 150 to 800 ps | 57.3 to 749.0 ps (ss), open | drift bench |
-| Supply current, alternating writes and reads at 100 MHz, tt | at most 300 uA on the schematic | 247.2 uA (schematic column and replica), 387.3 uA (extracted columns), controller 68 uA beside them | supply bench; macro bench; flow |
-| Read access, ss, 1.62 V | at most 5.0 ns (stretch 3.5) | 2.47 ns at -40 C, 2.65 ns at 85 C | read bench |
+| Calibrated strobe after the replica crossing, read right after an all-bits address change | 150 to 800 ps | 290 (tt), 443 (ss), 224 (ff), 303 (sf), 425 ps (fs) | macro bench |
+| The same strobe after data column 0's crossing | 150 to 800 ps | 335 (tt), 484 (ss), 260 (ff), 328 (sf), 495 ps (fs) | macro bench |
+| Lag after drift over supply and temperature | 150 to 800 ps | 82.9 (fs) to 691.5 ps (ss), open | drift bench |
+| Supply current, alternating writes and reads at 100 MHz, tt | at most 300 uA on the schematic | 275.9 uA (schematic column and replica), 411.0 uA (extracted columns), controller 81 uA beside them | supply bench; macro bench |
+| Read access, ss, 1.62 V | at most 5.0 ns (stretch 3.5) | 2.83 ns at -40 C, 2.89 ns at 85 C | read bench |
 | RBL hold before the code 15 strobe, ff | at least 80% of VDD | 99.99% | leak bench |
-| Hold and read SNM, worst of 30 samples, 1.62 V | at least 200 mV | 544 mV (sf, -40 C) | cell bench, schematic cell |
-| Write margin, worst of 30 samples, 1.62 V | at least 300 mV | 458 mV (fs) | cell bench, schematic cell |
-| Replica against data column, sigma of the decision-time skew | at most 37.5 ps | 26.6 ps (ss), 33.0 ps (fs) | match bench, CI of 12141e2 |
+| Hold and read SNM, worst of 30 samples, 1.62 V | at least 200 mV | 544 mV (sf, -40 C) | cell bench, schematic cell, CI of 12141e2 |
+| Write margin, worst of 30 samples, 1.62 V | at least 300 mV | 458 mV (fs) | cell bench, schematic cell, CI of 12141e2 |
+| Replica against data column, sigma of the decision-time skew | at most 37.5 ps | 26.4 ps (ss), 32.9 ps (fs) | match bench at 66319e1 |
 | Writes issued during calibration | 0 bits changed | 0 at every corner | macro bench |
-| Model's access against the transistors, each at its own calibrated code | within 10% | 0.46 to 1.79% (same code at every corner) | model bench |
-| Model's replica crossing against the transistors | within 5% | 0.02 to 3.08% | model bench |
+| Model's access against the transistors, each at its own calibrated code | within 10% | 0.47 to 2.03% (same code at every corner) | model bench |
+| Model's replica crossing against the transistors | within 5% | 0.04 to 4.00% | model bench |
 | Controller bench, 17 replica thresholds, reset and access checks | 0 failures | 0 of 875 checks | logic bench |
-| Controller's routed layout, 100 MHz, 5% derate | setup and hold slack at least 0, no violations | setup 2.693 ns, hold 0.297 ns, 0 violations | flow bench |
 
 Rows not yet met or not yet built, and the plan's budgets that are missed, are listed in `signoff/pending`, which
 `make test` prints. The supply row stands there with a reason that starts with `tool:`, because the specification
-bounds it on the schematic and signoff judges the macro on the extracted columns. The model, logic and flow figures
-come from `signoff sim` runs at each corner on this revision, listed in the datasheet.
+bounds it on the schematic and signoff judges the macro on the extracted columns. The controller's routed layout
+meets 100 MHz with a 5% derate (setup slack 1.569 ns, hold slack 0.293 ns, no violations, flow bench).
 
 ## Use
 

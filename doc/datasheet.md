@@ -40,8 +40,11 @@ drivers hold their data until the dummy write wordline has fallen. Both bitlines
 ## Calibration
 
 After RST_N rises, the controller asserts CAL, which forces a read of row 15 at every rising edge whatever CE, WE and
-ADDR are. The replica cell of row 15 holds 0 and its other 15 cells hold 1, which is the slowest read. A trial sets
-its code one cycle before its read and samples REP one cycle after it. Four trials of a successive approximation find
+ADDR are. The replica cell of row 15 holds 0 and its other 15 cells hold 1, which is the slowest read. A trial reads
+once at code 0, which strobes ahead of the replica crossing and leaves the replica's latch at 1, then sets its own code
+at the next edge, reads, and samples REP one cycle later. The sense latch reads a marginal 0 more easily when it
+held 0 before, so every trial starts from 1 (failure note "Replica latch history moves the calibration at ff"). Four
+trials of a successive approximation find
 the smallest code c at which the replica reads 0. When the search ends at 15, one more trial confirms code 15 and
 CALFAIL rises if the replica still reads 1. The controller then sets min(c + 1, 15), raises READY and keeps the code
 until the next reset. READY rises at the ninth rising edge after RST_N (the eleventh after a confirming trial), and the
@@ -51,9 +54,8 @@ first access is accepted at the edge after READY. Before READY, DOUT is undefine
 
 The data columns and the replica are simulated from their drawn layout, extracted by Magic with capacitance only.
 The timing block, decoder and delay line are schematics with estimated wire loads (0.2 fF/um on every net longer
-than a cell), and the controller runs as logic in cosimulation. The figures come from the CI runs of `.ci/run` on
-clean clones of revisions 092451c and 12141e2 (`signoff run signoff/glert.toml`), which gave the same figures for
-every row but the match rows, except where the run column says otherwise.
+than a cell), and the controller runs as logic in cosimulation. The figures come from `signoff sim
+signoff/glert.toml BENCH` on this revision at the corners named, except where the run column says otherwise.
 
 | Parameter | Condition | Limit | Result | Run |
 |---|---|---|---|---|
@@ -61,43 +63,39 @@ every row but the match rows, except where the run column says otherwise.
 | Bits read wrong | tt, 1.4 V (stretch) | 0 | 0 | macro bench |
 | Bits changed by a write and a read issued during calibration | tt, ss, ff, sf, fs | 0 | 0 at each | macro bench |
 | Calibrated code | tt / ss / ff / sf / fs / tt at 1.4 V | | 3 / 3 / 3 / 3 / 4 / 3 | macro bench |
-| Calibrated strobe after the replica RBL crossing | tt / ss / ff / sf / fs | 150 to 800 ps | 185.2 / 372.5 / 151.4 / 225.1 / 286.6 ps | macro bench |
-| Read access, CLK to the last DOUT at 50% | ss, 1.62 V, -40 C / 85 C | 5.0 ns (stretch 3.5 ns) | 2.47 / 2.65 ns | read bench |
+| Calibrated strobe after the replica RBL crossing, read of row 15 right after row 0 | tt / ss / ff / sf / fs | 150 to 800 ps | 290.5 / 442.6 / 224.1 / 303.3 / 425.1 ps | macro bench |
+| The same strobe after data column 0's RBL crossing | tt / ss / ff / sf / fs | 150 to 800 ps | 334.5 / 484.1 / 260.2 / 328.2 / 495.1 ps | macro bench |
+| Read access, CLK to the last DOUT at 50% | ss, 1.62 V, -40 C / 85 C | 5.0 ns (stretch 3.5 ns) | 2.83 / 2.89 ns | read bench |
 | Lowest RBL before the code 15 strobe, selected cell 1, others 0 | ff, 1.98 V, 85 C | 80% of VDD | 99.99% | leak bench |
-| Supply current, writes and reads alternating at 100 MHz, schematic column and replica | tt | 300 uA | 247.2 uA | supply bench |
-| Supply current, the same sequence, extracted columns | tt | none on this view | 387.3 uA | macro bench |
-| Supply current, the same sequence, extracted columns | ss / ff / sf / fs / tt at 1.4 V | none | 340.0 / 461.5 / 412.1 / 366.6 / 293.3 uA | macro bench |
-| Hold and read SNM, worst of 30 samples | 1.62 V, five corners, -40 and 85 C | 200 mV | 543.7 mV (sf, -40 C) | cell bench, schematic cell |
-| Write margin, worst of 30 samples | 1.62 V, five corners, -40 and 85 C | 300 mV | 457.9 mV (fs) | cell bench, schematic cell |
-| Replica against data column decision time, sigma of 30 samples | ss / fs | 37.5 ps | 26.6 / 33.0 ps | match bench, CI of 12141e2 |
-| Lag after drift, lowest / highest over the quantised range | five corners | 150 to 800 ps | 57.3 (ss) / 749.0 ps (ss) | drift bench |
-| Latch lag plus the smallest step / plus twice the largest, IBIAS within 15% | five corners | 150 / 800 ps | 153.9 (fs) / 629.4 ps (ss) | drift bench |
-| IBIAS settling to 2% of the step | five corners | 100 ns | 10.5 ns | settle bench, schematic delay line |
+| Supply current, writes and reads alternating at 100 MHz, schematic column and replica | tt | 300 uA | 275.9 uA | supply bench |
+| Supply current, the same sequence, extracted columns | tt | none on this view | 411.0 uA | macro bench |
+| Supply current, the same sequence, extracted columns | ss / ff / sf / fs / tt at 1.4 V | none | 354.9 / 496.9 / 436.6 / 392.5 / 312.9 uA | macro bench |
+| Hold and read SNM, worst of 30 samples | 1.62 V, five corners, -40 and 85 C | 200 mV | 543.7 mV (sf, -40 C) | cell bench, schematic cell, CI of 12141e2 |
+| Write margin, worst of 30 samples | 1.62 V, five corners, -40 and 85 C | 300 mV | 457.9 mV (fs) | cell bench, schematic cell, CI of 12141e2 |
+| Replica against data column decision time, sigma of 30 samples | ss / fs | 37.5 ps | 26.4 / 32.9 ps | match bench at 66319e1 (redrawn replica) |
+| Lag after drift, lowest / highest over the quantised range | five corners | 150 to 800 ps | 82.9 (fs) / 691.5 ps (ss) | drift bench |
+| Latch lag plus the smallest step / plus twice the largest, IBIAS within 15% | five corners | 150 / 800 ps | 152.2 (fs) / 606.6 ps (ss) | drift bench |
+| IBIAS settling to 2% of the step | tt, ss | 100 ns | 20.5 ns | settle bench, schematic delay line |
 
 The specification bounds the supply current on the schematic. signoff judges every row on the extracted columns,
 so its supply_current row is listed as open with a reason that starts with `tool:`, and the supply bench
 (`benches/supply.py`, row supply_schematic) holds the schematic to the limit. It runs the macro deck unchanged with
 the schematic column and replica beside the periphery that signoff gives it, and with the stimulus written in the
-schematic's node names, at `signoff sim signoff/glert.toml supply --corner tt` (247.2 uA, 0 bits wrong, code 2).
-The drawn columns draw 140 uA more than the schematic: the extracted wiring of the bit lines, RBL and the periphery
-rows is 1.7 to 2.2 times the old estimate (Layout). The controller's supply current is in neither figure. From its
-routed layout it draws about 68 uA at 1.8 V and tt (122.7 uW, OpenSTA's estimate, Controller), so the macro with
-its controller draws about 315 uA on the schematic and 455 uA on the extracted columns.
+schematic's node names, at `signoff sim signoff/glert.toml supply --corner tt` (275.9 uA, 0 bits wrong, code 2). The controller's
+supply current is in neither figure. From its routed layout it draws about 81 uA at 1.8 V and tt (146.2 uW,
+OpenSTA's estimate, Controller).
 
-Energy per access, from the supply current at 100 MHz and 1.8 V with writes and reads alternating: 4.4 pJ on the
-schematic columns and 7.0 pJ on the extracted columns at tt, and 1.2 pJ more for the controller's clock.
-
-The match figures come from the CI run of 12141e2, whose match bench reads Q 1.2 ns after the strobe. The CI run of
-092451c read it after 600 ps and counted slow but correct outputs as 1 at ss (failure note "Match bench on the
-extracted columns at ss"). The lowest lag after drift misses its limit after three recorded attempts (failure note "Strobe drift of the
-delay line"). The runs are listed in `signoff/pending` with the other open items.
+The match figures come from the match bench on the redrawn replica at 66319e1, whose column and replica are the ones
+of this revision. The lowest lag after drift misses its limit after three recorded attempts on the dummy-read line,
+and the code 15 strobe at ss comes after CLK falls (failure note "Strobe drift of the delay line"). The runs are
+listed in `signoff/pending` with the other open items.
 
 ![Calibrated code and strobe lag over the corners](plots/corners.png)
 
 ![Butterfly at the worst corner](plots/butterfly.png)
 
 The first plot gives the calibrated code and the strobe lag after the replica crossing at each corner (macro bench,
-extracted columns, CI of 12141e2). The second is the butterfly of the schematic cell at the corner of the smallest
+extracted columns, `signoff sim signoff/glert.toml macro` on this revision). The second is the butterfly of the schematic cell at the corner of the smallest
 SNM, sf at 1.62 V and -40 C, without mismatch (578.7 mV, `signoff sim signoff/glert.toml cell --corner sf
 --samples 0 --at vdd=1.62 --at temp=-40`).
 
@@ -141,31 +139,33 @@ under 15 rows at 1, and times a read of it.
 
 ### Agreement with the transistors
 
-The model bench (`signoff sim signoff/glert.toml model --corner C`, and the CI run of 6868bed with the same figures) fits the model at the corner's supply and
-temperature and compares it with its own transistor read path: the timing block, decoder and delay line as
-schematics, the extracted replica and one extracted data column, the other 15 columns as loads and the controller in
-d_cosim, which calibrates against the replica before one 0 read under 15 cells at 1. Each side is timed at its own
-calibrated code. The replica crossing is compared on its own, because a trial that lands on the decision point can
-move a code by one step between two numerically different runs (at tt the trial at code 2 passes by 9.9 ps in the
-model and by 8.5 ps on the transistors).
+The model bench (`signoff sim signoff/glert.toml model --corner C`, this revision) fits the model at the corner's
+supply and temperature and compares it with its own transistor read path: the timing block, decoder and delay line
+as schematics, the extracted replica and one extracted data column, the other 15 columns as loads and the controller
+in d_cosim, which calibrates against the replica before one 0 read of row 0, under 15 cells at 1, right after a read
+of row 15. Each side is timed at its own calibrated code. The replica crossing is compared on its own, because a
+trial that lands on the decision point can move a code by one step between two numerically different runs, and each
+side's nearest trial margin is printed (the trial's strobe after the crossing and the latch lag, negative for a
+trial that read 1).
 
-| Corner | Code, model / transistors | Access, model / transistors | Error | Replica crossing after START, model / transistors | Error | Lag after the crossing, model |
-|---|---|---|---|---|---|---|
-| tt | 3 / 3 | 1.550 / 1.565 ns | 0.96% | 0.599 / 0.598 ns | 0.10% | 243.0 ps |
-| ss | 3 / 3 | 2.231 / 2.264 ns | 1.48% | 0.750 / 0.773 ns | 3.08% | 409.2 ps |
-| ff | 3 / 3 | 1.220 / 1.232 ns | 1.01% | 0.484 / 0.481 ns | 0.48% | 204.0 ps |
-| sf | 3 / 3 | 1.259 / 1.282 ns | 1.79% | 0.439 / 0.430 ns | 1.91% | 264.9 ps |
-| fs | 4 / 4 | 2.122 / 2.132 ns | 0.46% | 0.872 / 0.872 ns | 0.02% | 344.4 ps |
+| Corner | Code, model / transistors | Access | Error | Replica crossing after START | Error | Replica lag | Data column lag | Nearest trial margin |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3 / 3 | 1.947 / 1.966 ns | 0.99% | 0.665 / 0.662 ns | 0.42% | 273.3 / 277.7 ps | 273.4 / 282.0 ps | 48.5 / 65.1 ps |
+| ss | 3 / 3 | 2.823 / 2.836 ns | 0.47% | 0.832 / 0.866 ns | 4.00% | 457.0 / 415.9 ps | 457.1 / 417.0 ps | 89.6 / 61.4 ps |
+| ff | 3 / 3 | 1.501 / 1.532 ns | 2.03% | 0.533 / 0.531 ns | 0.43% | 208.1 / 218.0 ps | 208.1 / 218.0 ps | 48.5 / 63.1 ps |
+| sf | 3 / 3 | 1.627 / 1.636 ns | 0.55% | 0.501 / 0.490 ns | 2.12% | 284.3 / 295.7 ps | 284.4 / 295.0 ps | -52.6 / -32.6 ps |
+| fs | 4 / 4 | 2.613 / 2.635 ns | 0.85% | 0.947 / 0.947 ns | 0.04% | 409.2 / 402.0 ps | 409.3 / 400.0 ps | -39.8 / -37.0 ps |
 
-Limits: access error 10% (model_access), crossing error 5% (model_crossing), access at ss 5.0 ns
-(model_access_ss), lag 150 to 800 ps (model_lag). The transistor access here is shorter than the read bench's, which
-times the last DOUT of the whole macro. The fitted parameters at tt are c_rbl 69.2 fF, i_read 161.3 uA, rwl_edge
-127.8 ps, T0 324.5 ps, step 172.4 ps, t_latch 60.7 ps and t_dout 305.7 ps. The bench takes about 2 minutes a corner
-(52 s of block simulations, 52 s for the transistor read path at ss).
+Each pair gives the model first. Limits: access error 10% (model_access), crossing error 5% (model_crossing), access
+at ss 5.0 ns (model_access_ss), lag 150 to 800 ps (model_lag). The transistor access here is shorter than the read
+bench's, which times the last DOUT of the whole macro. The fitted parameters at tt are c_rbl 69.2 fF, i_read
+161.3 uA, rwl_edge 161.4 ps, T0 446 ps, step 164.1 ps, t_latch 60.7 ps and t_dout 305.7 ps. The bench takes about
+4 minutes a corner at tt (129 s of block simulations, 66 s for the transistor read path).
 
 ### Records over supply, temperature and IBIAS
 
-These records come from the model alone and are too long for CI. `make model-grid` fits the model at every corner
+These records come from the model alone and are too long for CI. They were made with the model, timing block and
+delay line of revision 6868bed and were not rerun on this revision. `make model-grid` fits the model at every corner
 at 1.62, 1.8 and 1.98 V and -40, 27 and 85 C, lets it calibrate at each of these points with IBIAS at 8.5, 10 and
 11.5 uA, and then uses the code it found at every supply and temperature of the grid (build/model/grid.csv, 1,215
 runs). Every read of the grid returned the right word, and no calibration raised CALFAIL.
@@ -178,9 +178,8 @@ runs). Every read of the grid returned the right word, and no calibration raised
 | sf | 3 | 1.25 to 1.92 ns | 228.9 to 449.3 ps | 228.9 to 449.3 ps |
 | fs | 3, 4 | 1.27 to 2.14 ns | 183.9 to 455.4 ps | 135.3 to 455.4 ps |
 
-The lag after a move falls to 135.3 ps at fs, below the specification's 150 ps, in line with the drift bench on the
-transistors, which judges the worst case of the quantised range and finds 57.3 ps at ss (Electrical
-characteristics). The model's figures are those of its codes as found, not the worst case over the range.
+The lag after a move fell to 135.3 ps at fs, below the specification's 150 ps, in line with the drift bench on the
+transistors of that revision, which judged the worst case of the quantised range at 57.3 ps (ss). The model's figures are those of its codes as found, not the worst case over the range.
 
 ![Access from the model over supply and temperature](plots/model_access.png)
 
@@ -197,66 +196,70 @@ typical view with every input but the clock toggling 0.1 times a cycle.
 | Views | ss 100 C 1.60 V, ss -40 C 1.60 V, ff -40 C 1.95 V, ff 100 C 1.95 V |
 | Hold repair margin, core utilization | 0.1 ns, 25% |
 
-| Result (routed layout, make flow) | Value |
+| Result (routed layout, `signoff sim signoff/glert.toml flow` on this revision) | Value |
 |---|---|
-| Setup slack, ss hot / ss cold / ff cold / ff hot | 2.925 / 2.693 / 4.084 / 4.099 ns |
-| Hold slack, the same views | 0.629 / 0.650 / 0.297 / 0.310 ns |
+| Setup slack, ss hot / ss cold / ff cold / ff hot | 2.000 / 1.569 / 3.827 / 3.853 ns |
+| Hold slack, the same views | 0.452 / 0.441 / 0.293 / 0.307 ns |
 | Violations: routing DRC, antenna, KLayout DRC | 0, 0, 0 |
-| Core area, standard-cell area, cells | 3,390 um2, 993 um2, 97 (17 flip-flops) |
-| Power at tt, 100 MHz | 122.7 uW (68.2 uA at 1.8 V); 103.1 uW with the inputs still |
+| Core area, standard-cell area, cells | 4,058 um2, 1,177 um2, 112 |
+| Power at tt, 100 MHz | 146.2 uW (81.2 uA at 1.8 V) |
 
-RST_N reaches all 17 flip-flops directly, so its release must meet their recovery and removal times. The macro's
+RST_N reaches every flip-flop directly, so its release must meet their recovery and removal times. The macro's
 benches release it 0.2 ns after a rising edge, as any input, and a system that releases it at random must
 synchronise it first.
 
 ## Block timing
 
-Block benches at the corner named, each block loaded by its next stage (schematic).
+Block benches at the corner named, each block loaded by its next stage (schematic). The CLK to RDEN row and the
+block currents come from `signoff sim signoff/glert.toml timing decoder --corner C` on this revision (ss at 85 C
+with `--at temp=85`). The other rows of the first table were not rerun on this revision.
 
 | Step | tt | ss, -40 C | ss, 85 C | Budget at ss |
 |---|---|---|---|---|
-| CLK at the pin to RDEN (timing bench) | 0.37 ns | 0.54 ns | 0.53 ns | 0.45 ns |
+| CLK at the pin to RDEN, read of row 5 after row 10 (timing bench) | 0.69 ns | 1.02 ns | 0.99 ns | 0.45 ns |
 | RDEN to RWL at 50% (decoder bench) | 0.17 ns | 0.24 ns | 0.24 ns | 0.55 ns |
 | RWL to RBL at VDD/2 (column bench) | 0.30 ns | | 0.49 ns | 0.65 ns |
 | STROBE to DOUT at 50% (keeper_sense bench) | | 0.23 to 0.25 ns | 0.23 to 0.25 ns | 0.35 ns |
 | Keeper restore to 0.95 VDD (column bench) | | 1.12 ns | | 2 ns |
 
-CLK to RDEN at ss misses its budget. The newly addressed row gate settles 0.72 to 0.77 ns after CLK at ss, -40 C,
-after RDEN, so the RWL of a read follows the row select rather than RDEN there, and RDEN to RWL from the decoder
-bench does not include it.
+RDEN, WREN and START rise after a copy of the slowest row select in the timing block (an address register, the
+address complement, a predecoder and a row gate at the decoder's sizes), so that RWL follows RDEN on every read,
+calibration included. RDEN rises 97.3 ps (ff) to 217.8 ps (ss) after the newly addressed row gate (row
+select_order), and CLK to RDEN misses its budget by the cost of the copy and two phase gates (failure note "Timing:
+enables timed by a copy of the row select").
 
-The block benches draw the following supply currents with writes and reads alternating at 100 MHz (idd_ua from
-`signoff sim signoff/glert.toml timing --corner C` and `decoder --corner C`, schematic). The timing bench has the
-timing block on its own supply with the decoder as its load, and the decoder bench has the decoder with its row,
-keeper and write driver loads.
+The block benches draw the following supply currents with writes and reads alternating at 100 MHz (idd_ua). The
+timing bench has the timing block on its own supply with the decoder as its load, and the decoder bench has the
+decoder with its row, keeper and write driver loads.
 
 | Block | tt | ss | ff | sf | fs | Budget at tt |
 |---|---|---|---|---|---|---|
-| glert_timing (timing bench) | 73.0 uA | 63.2 uA | 87.1 uA | 78.6 uA | 67.9 uA | 55 uA |
-| glert_decoder (decoder bench) | 36.1 uA | 30.9 uA | 47.2 uA | 39.2 uA | 33.9 uA | 30 uA |
+| glert_timing (timing bench) | 90.8 uA | 78.3 uA | 108.3 uA | 97.6 uA | 84.4 uA | 55 uA |
+| glert_decoder (decoder bench) | 33.6 uA | 28.9 uA | 44.3 uA | 36.5 uA | 31.6 uA | 30 uA |
 
 Both blocks miss their budgets at tt, and the misses are listed as open.
 
-The delay line takes T0 from a dummy read bitline (a read stack like the cell's, gated by START) and each step from a
-stage whose slow node falls through a copy of the read stack and a mirror of IBIAS, so the strobe follows the read
-path over supply. The drift bench (`signoff sim signoff/glert.toml drift --corner C`, schematic delay line with the
-extracted replica) gives, at nominal IBIAS, from 1.98 V and -40 C to 1.62 V and 85 C:
+The delay line takes T0 from a dummy read: a row driver like the decoder's, one read stack at the cell's sizes and
+a MOS capacitor of 1.5 by 1.0 um on the dummy bitline, sensed by an inverter near half VDD. Each of its 16 stages
+discharges a slow node through a copy of the read stack at the cell's sizes and a mirror of IBIAS, and one inverter
+on the tap select drives STROBE. The drift bench (`signoff sim signoff/glert.toml drift --corner C`, schematic delay
+line with the extracted replica) gives, at nominal IBIAS:
 
-| Corner | T0 | Mean step | Code 15 after START |
+| Corner | T0, 1.98 V, -40 C to 1.62 V, 85 C | Steps at 1.62 V, -40 C | Steps at 1.98 V, 85 C |
 |---|---|---|---|
-| tt | 261 to 400 ps | 139 to 207 ps | 2.35 to 3.51 ns |
-| ss | 302 to 470 ps | 158 to 241 ps | 2.68 to 4.08 ns |
-| ff | 232 to 347 ps | 125 to 182 ps | 2.10 to 3.07 ns |
-| sf | 261 to 392 ps | 147 to 218 ps | 2.47 to 3.66 ns |
-| fs | 264 to 414 ps | 133 to 201 ps | 2.26 to 3.42 ns |
+| tt | 0.357 to 0.558 ns | 178.4 to 191.5 ps | 142.4 to 151.5 ps |
+| ss | 0.416 to 0.675 ns | 207.2 to 222.2 ps | 161.1 to 172.6 ps |
+| ff | 0.307 to 0.466 ns | 157.6 to 167.6 ps | 129.2 to 134.8 ps |
+| sf | 0.350 to 0.530 ns | 193.0 to 200.5 ps | 148.9 to 155.4 ps |
+| fs | 0.367 to 0.593 ns | 171.8 to 187.9 ps | 137.7 to 149.1 ps |
 
-From the same bench, over every supply and temperature extreme and IBIAS nominal and 15% off, the latch lag plus the
-smallest step is at least 153.9 ps and the lag plus twice the largest step at most 629.4 ps, code 0 leads the
-earliest replica crossing by at least 152.2 ps, and code 15 lands at least 294.6 ps before CLK falls (at ss). A code
-found at one extreme and used at another keeps a lag of at most 749.0 ps, but the lag can fall to 57.3 ps (ss) against
-the specification's 150 ps, because T0 follows the crossing's move with temperature only in part. The delay bench at
-tt gives 10.1 uA static (IBIAS into its diode) and 45.6 uA switching in a code 4 cycle, against 24.2 uA for the
-first line.
+Over every supply and temperature extreme and IBIAS nominal and 15% off, the latch lag plus the smallest step is at
+least 152.2 ps (fs) and the lag plus twice the largest step at most 606.6 ps (ss), code 0 leads the earliest replica
+crossing by at least 131.3 ps (ff), and code 14 strobes at least 1.58 ns after the latest. A code found at one
+extreme and used at another keeps a lag of at most 691.5 ps (ss), but the lag can fall to 82.9 ps (fs) against the
+specification's 150 ps, and the code 15 strobe at ss with IBIAS 15% low comes 84.8 ps after CLK falls against 200 ps
+before it. Both are open (failure note "Strobe drift of the delay line"). The delay bench at tt gives 10.1 uA static
+(IBIAS into its diode) and 90.0 uA switching in a code 4 cycle; the settle bench gives 20.5 ns at tt and ss.
 
 ## Simulation record
 
@@ -274,6 +277,8 @@ reads). The figures below were taken with one to four other runs on the machine.
 | macro bench, tt | extracted columns, compact draw, first delay line | 7,162 | 766 s | 903 s | 4.0 GB |
 | macro bench, tt / ss / ff / sf / fs (CI of 092451c) | extracted columns | 7,400 / 7,468 / 7,546 / 7,665 / 6,946 | 737 / 738 / 743 / 1,246 / 680 s | 864 / 867 / 845 / 1,332 / 806 s | 4.4 GB |
 | macro bench, tt, 1.4 V (CI of 092451c) | extracted columns | 6,650 | 684 s | 791 s | 4.4 GB |
+| macro bench, tt / ss / ff / sf / fs, `signoff sim` on this revision | extracted columns | | 863 / 867 / 860 / 1,323 / 777 s | | |
+| macro bench, tt, 1.4 V, `signoff sim` on this revision | extracted columns | | 776 s | | |
 | read bench, ss, -40 C / 85 C (CI of 092451c) | extracted columns | | 162 / 190 s | 261 / 334 s | |
 | macro bench, tt, `make supply-schematic` (CI of 092451c) | schematic columns | | | about 12 min, alone | |
 | supply bench, tt (`signoff sim`, other runs on the machine) | schematic column and replica | | | about 11 min | |
@@ -283,8 +288,8 @@ The whole CI run of 092451c (`.ci/run`, 8 cores, four jobs) took 3,095 s: about 
 that followed it, since a fifth whole-circuit run would not fit in memory beside the four. The CI run of 12141e2
 took 2,920 s (macro runs 779 to 1,179 s elapsed, sf again the longest). The schematic supply run is now the supply
 bench inside `signoff/glert.toml`, so it shares the four jobs with the other whole-circuit runs instead of following
-them. The model bench adds about 2 minutes a corner, the logic bench about 1 minute (most of it the parameter fit)
-and the flow bench about 1.5 minutes. CI time is over the 40 minutes aimed at, and the case is listed as open
+them. On this revision the model bench takes about 4 minutes a corner, the logic bench about 2 minutes and the flow
+bench about 2 minutes. CI time is over the specification's 30 minutes, and the case is listed as open
 (`macro_run_time`). Three measures were taken on the run time and recorded: KLU (the read bench from 538 to 302 s of
 analysis), the XSPICE truncation tolerance kept at the analog default (failure note "Whole-macro run slowed by the
 XSPICE truncation tolerance"), and a single transient with no maximum step and device bypass (39 to 11 minutes on

@@ -32,13 +32,10 @@ bench then prints the reason and the strobe times, sets lag_ps to -10000, access
 so every model row fails with a value, and runs neither the model nor the transistor read path. A failed ngspice
 run, a missing file or an unparsed record still stops the bench.
 
-The planted fault is now a slipped decimal point on the step capacitor of every stage (xcap in glert_delay_stage
-drawn 7.4 um wide for 0.74 um, tests/faults/delay_step_cap.patch), which makes every step about three times longer.
-The delay bench's START pulse (1.2 ns plus 0.4 ns a code) is then shorter than the strobes of the higher codes at
-tt, ss, ff and fs, so those strobes are missing and the model bench reports a broken line there. At sf every strobe
-is found, the fit succeeds and the model's lag stays within the model_lag row. The transistor read path's lag is
-the strobe of its read after calibration minus the replica crossing of the last trial, from the model bench's read
-path deck on the same cells (at sf, the bench's own lag_transistor_ps).
+The planted fault is a slipped decimal point on the step capacitor of every stage. On the first line it was xcap
+drawn 7.4 um wide for 0.74 um; there the strobes of the higher codes missed the START pulse at tt, ss, ff and fs,
+while at sf every strobe was found and the model's lag (694.9 ps) stayed inside the model_lag row, so the slip was
+not caught at sf. The figures of that line, from the model bench at each corner, were:
 
 | Corner | Strobes found at 8.5 uA | Step at 10 uA, with the slip (without) | model.lag_ps | Transistor read path: code, lag |
 |---|---|---|---|---|
@@ -48,8 +45,25 @@ path deck on the same cells (at sf, the bench's own lag_transistor_ps).
 | sf | 16 of 16 | 438 ps (147.4 ps) | 694.9 | 2, 707.7 ps |
 | fs | 5 of 16 | 640 ps (200.7 ps) | -10000 | 2, 826.5 ps |
 
-The model_lag row therefore fails at four corners and every run gives a value, but the slip is not caught at sf,
-and at ff it is caught only because the code 15 strobe at the lowest IBIAS misses the START pulse. A slip of the
-step alone cannot do better in this bench. The calibrated lag lies between the latch lag plus one step and the
-latch lag plus two steps, so a lag above 800 ps at every corner needs a step above 773 ps at ff, whose strobes from
-code 3 up then come after the end of their START pulses.
+On the dummy-read line the slip is xcap drawn 25 um wide for 2.5 um (tests/faults/delay_step_cap.patch). Each step
+is then 0.66 to 1.05 ns, four to five times its drawn length, and at every corner the strobes from a low code up
+come after their START pulse (1.2 ns plus 0.4 ns a code) has ended. The model bench on the patched line
+(`signoff sim signoff/glert.toml model --corner tt,ss,ff,sf,fs` on a copy with the patch applied) reports a broken
+line at all five corners, with lag_ps = -10000, so the model_lag row fails at each:
+
+| Corner | First missing strobe at 8.5 uA | Strobes after START before it (ns) |
+|---|---|---|
+| tt | code 3 | 0.446, 1.245, 2.069 |
+| ss | code 2 | 0.629, 1.674 |
+| ff | code 5 | 0.344, 1.001, 1.677, 2.345, 3.021 |
+| sf | code 4 | 0.350, 1.043, 1.754, 2.458 |
+| fs | code 2 | 0.593, 1.490 |
+
+The slip is therefore caught at all five corners, but through the broken-line figures and not through a lag that the
+model computes from an intact line. A slip of the step alone cannot be caught otherwise in this bench. The
+calibrated lag lies between the latch lag plus one step and the latch lag plus two steps, so a lag above 800 ps at
+every corner needs a step above about 770 ps at ff, whose strobes from code 3 up come after the end of their START
+pulses, and no step makes the lag fall below 150 ps at ss, where the latch lag alone is 147.8 ps. A slip of T0
+alone breaks the line as well: with the dummy read's capacitor drawn 15 um wide for 1.5 um, the strobe at code 1
+came before that of code 0 at ss (delay-line decks of the drift bench at the four extremes of ss and ff); the
+cause of that order was not analysed.

@@ -18,9 +18,8 @@ path shows the same effect: its first trial (row 15 after row 0) crosses 57 ps l
 (model bench at tt).
 
 ## Fix
-Not in the model, which now follows the transistors here. The first calibration trial is late only while the
-select path is slower than RDEN. A timing block that raises RDEN and START after the select has settled removes the
-effect, and the controller bench must otherwise place its expected margins with the model's own RWL time of each
-read (model.read_wordline) rather than the steady-address one. Until one of the two is in, the logic bench fails on
-the present timing block.
-
+The timing block now raises RDEN and START after a copy of the slowest row select (failure note "Timing: enables
+timed by a copy of the row select"), so RWL follows RDEN on every read and the first calibration trial is no later
+than the others. The model keeps the address change in its equations, and picks the RDEN path there. With that
+timing block the logic bench at tt gives 0 failures of 875 checks and 0 unknown outputs
+(`signoff sim signoff/glert.toml logic --corner tt`, schematic timing block and decoder).

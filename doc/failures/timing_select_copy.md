@@ -36,3 +36,6 @@ on the schematic, with 17 cells and 17 fF on every row line, and reads rows 10, 
 phase-delay column comes from main at 66319e1. CLK to RDEN grows by about 0.48 ns at ss, against the 0.2 ns that
 the select alone would have cost, because the phase gates add their own two stages after the copy, and the copy
 switches on every cycle, whether or not an access is made.
+
+With this copy START rises 1.02 ns after CLK at ss, 1.62 V, -40 C on the drift bench, and the code 15 strobe of the
+delay line with IBIAS 15% low comes 84.8 ps after CLK falls there (failure note "Strobe drift of the delay line").
