@@ -246,8 +246,8 @@ Third round, on the read path after an address change
 -----------------------------------------------------
 
 A third reading of the specification and the architecture against runs of the landed circuit at corners gave the cases
-E1 to E13. E1 to E9 are taken into this revision; E10 to E13 (controller reset and clock gate, supply current with
-the controller, documents) are not. Two cases found while building the fixes (E14 and E15) are kept in the
+E1 to E13. E1 to E9 and E12 are taken into this revision; E10, E11 and E13 (controller reset and clock gate, supply current
+with the controller, documents) are not, and stand on the pending list. Two cases found while building the fixes (E14 and E15) are kept in the
 same form. Figures name their runs; ``signoff sim signoff/glert.toml BENCH --corner C`` on this revision unless the
 row says otherwise.
 
@@ -331,6 +331,28 @@ row says otherwise.
        (ff). The slip is caught through the broken-line
        figures; no slip of the line was found that the model rows catch at every corner with the line intact
        (failure note "Planted delay-line slip voids the model bench").
+   * - E10
+     - RST_N reaches the controller's flops directly, and its removal is untimed.
+     - blocks function in an SoC
+     - Not built in this revision.
+     - none yet; on the pending list (``review_E10``).
+   * - E11
+     - The controller stays clocked after READY, and its current is not counted with the macro's.
+     - blocks a specification row
+     - Not built in this revision.
+     - none yet; on the pending list (``review_E11``).
+   * - E12
+     - A trial that lands close to its decision point can move one side's code in the model comparison.
+     - costs margin
+     - Each side's nearest trial margin is printed beside the codes.
+     - model bench at five corners: nearest margins 48.5 / 65.1 ps (tt) to -52.6 / -32.6 ps (sf), model first,
+       with both sides at the same code at every corner.
+   * - E13
+     - Documents name runs of older revisions and keep rows that no longer hold.
+     - costs trust
+     - In part: the tables of this revision name their runs, and make targets that do not exist are no longer
+       named. The Layout, Crossings and model-grid records are of older revisions.
+     - none yet; on the pending list (``review_E13``).
    * - E14
      - With the read phase after the row select (E1), START rises 1.02 ns after CLK at ss, and the code 15 strobe
        with IBIAS 15% low comes 84.8 ps after CLK falls, against at least 200 ps before.

@@ -82,24 +82,19 @@ def transistor_run(folder, vdd, temp, ibias, separator):
         raise SystemExit(f"model: {error}, see {path.with_suffix('.log')}") from None
 
 
+# block figures printed beside the model's: printed name, parameter, scale to the printed unit
+BLOCK_FIGURES = (("clk_to_rden_ps", "clk_to_rden", 1e12), ("clk_to_start_ps", "clk_to_start", 1e12),
+                 ("rden_to_rwl_ps", "rden_to_rwl", 1e12), ("rwl_edge_ps", "rwl_edge", 1e12),
+                 ("clk_to_select_ps", "clk_to_select", 1e12), ("select_to_rwl_ps", "select_to_rwl", 1e12),
+                 ("c_rbl_ff", "c_rbl", 1e15), ("c_rbl_replica_ff", "c_rbl_replica", 1e15),
+                 ("i_read_ua", "i_read", 1e6), ("i_read_replica_ua", "i_read_replica", 1e6),
+                 ("i_leak_pa", "i_leak", 1e12), ("i_keeper_ua", "i_keeper", 1e6),
+                 ("t_latch_ps", "t_latch", 1e12), ("t_dout_ps", "t_dout", 1e12))
+
+
 def block_figures(values, extras, ibias):
-    figures = {
-        "clk_to_rden_ps": values["clk_to_rden"] * 1e12,
-        "clk_to_start_ps": values["clk_to_start"] * 1e12,
-        "rden_to_rwl_ps": values["rden_to_rwl"] * 1e12,
-        "rwl_edge_ps": values["rwl_edge"] * 1e12,
-        "clk_to_select_ps": values["clk_to_select"] * 1e12,
-        "select_to_rwl_ps": values["select_to_rwl"] * 1e12,
-        "clk_to_rwl_change_transistor_ps": max(extras["clk_to_rwl_up"], extras["clk_to_rwl_down"]) * 1e12,
-        "c_rbl_ff": values["c_rbl"] * 1e15,
-        "c_rbl_replica_ff": values["c_rbl_replica"] * 1e15,
-        "i_read_ua": values["i_read"] * 1e6,
-        "i_read_replica_ua": values["i_read_replica"] * 1e6,
-        "i_leak_pa": values["i_leak"] * 1e12,
-        "i_keeper_ua": values["i_keeper"] * 1e6,
-        "t_latch_ps": values["t_latch"] * 1e12,
-        "t_dout_ps": values["t_dout"] * 1e12,
-    }
+    figures = {name: values[key] * scale for name, key, scale in BLOCK_FIGURES}
+    figures["clk_to_rwl_change_transistor_ps"] = max(extras["clk_to_rwl_up"], extras["clk_to_rwl_down"]) * 1e12
     if "broken" not in extras:
         figures["t0_ps"] = (values["t0_a"] + values["t0_b"] / ibias) * 1e12
         figures["step_ps"] = 1e12 / (values["step_g0"] + values["step_g1"] * ibias)

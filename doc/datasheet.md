@@ -280,7 +280,7 @@ reads). The figures below were taken with one to four other runs on the machine.
 | macro bench, tt / ss / ff / sf / fs, `signoff sim` on this revision | extracted columns | | 863 / 867 / 860 / 1,323 / 777 s | | |
 | macro bench, tt, 1.4 V, `signoff sim` on this revision | extracted columns | | 776 s | | |
 | read bench, ss, -40 C / 85 C (CI of 092451c) | extracted columns | | 162 / 190 s | 261 / 334 s | |
-| macro bench, tt, `make supply-schematic` (CI of 092451c) | schematic columns | | | about 12 min, alone | |
+| macro bench, tt, on the schematic columns after the other runs (CI of 092451c) | schematic columns | | | about 12 min, alone | |
 | supply bench, tt (`signoff sim`, other runs on the machine) | schematic column and replica | | | about 11 min | |
 
 The whole CI run of 092451c (`.ci/run`, 8 cores, four jobs) took 3,095 s: about 2,350 s for the rows of
@@ -366,8 +366,8 @@ current on the extracted columns than on the schematic (Electrical characteristi
 
 The corners pair process with one supply and one temperature. Each block's shortest bench was also run once at the
 crossings that the supply and temperature ranges allow: slow process hot, fast process cold and hot at the low
-supply, and the typical corner with every wire estimate 20% higher. `make crossings` runs them through
-`benches/crossings.py`, two simulations at a time, and writes build/crossings/crossings.md. The slow and fast
+supply, and the typical corner with every wire estimate 20% higher. `python3 benches/crossings.py` runs them,
+two simulations at a time, and writes build/crossings/crossings.md. The slow and fast
 points are `signoff sim signoff/glert.toml BENCH --corner ss --at vdd=1.62 --at temp=85` and its like. For the wire
 point the script writes copies of spice/*.sp and of the bench decks into build/crossings, with every plain
 capacitor times 1.2 except the DOUT pin load, and a configuration that points the schematics and decks at them.

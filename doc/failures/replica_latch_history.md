@@ -40,3 +40,7 @@ is. A fix moves READY one edge later. Two points were not measured: the latch's 
 1.98 V, -40 C, where code 0 leads the crossing by the least, and the time from the code change to START in the
 routed controller, which the flow does not constrain. In the macro bench at ff the read at the edge where the code
 changed strobed within 1 ps of the read one cycle later at the same code.
+
+The model bench's testbench printed a trial line whenever the read code changed, so with the code 0 reads between
+trials it gave 8 trials and the bench stopped ("8 trials, not 4"). model/access_tb.sv now prints the first, third,
+fifth and seventh calibration reads, the same reads that the transistor side takes as trials.

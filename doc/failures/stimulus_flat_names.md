@@ -15,7 +15,7 @@ now an .include of the extraction.
 
 ## Fix
 The stimulus generator writes the extraction's flat names (`python3 benches/gen_stimulus.py`), and writes the
-schematic's names only with `--schematic`, which `make supply-schematic` uses in a copy of the project. A run on
+schematic's names only with `--schematic`, which the supply bench (benches/supply.py) uses. A run on
 the wrong view therefore stops at its first initial condition. The macro bench reads the row that calibration must
 leave alone back through DOUT, so it no longer probes a cell. The drift bench reads the cell file with its includes
 put in place.
