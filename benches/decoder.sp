@@ -6,15 +6,23 @@ vdec vdd vdd_dec 0
 vdrv vdd_drv 0 {vdd}
 
 * cycles of 10 ns from 5 ns: row r is written in cycle 2r and read in cycle 2r+1
-* address from the registers, through 1 kOhm
+* address from the registers, both rails through 1 kOhm
 va0 a0_src 0 pulse(0 {vdd} 25n 100p 100p 19.9n 40n)
+va0_n a0_n_src 0 pulse({vdd} 0 25n 100p 100p 19.9n 40n)
 va1 a1_src 0 pulse(0 {vdd} 45n 100p 100p 39.9n 80n)
+va1_n a1_n_src 0 pulse({vdd} 0 45n 100p 100p 39.9n 80n)
 va2 a2_src 0 pulse(0 {vdd} 85n 100p 100p 79.9n 160n)
+va2_n a2_n_src 0 pulse({vdd} 0 85n 100p 100p 79.9n 160n)
 va3 a3_src 0 pulse(0 {vdd} 165n 100p 100p 159.9n 320n)
+va3_n a3_n_src 0 pulse({vdd} 0 165n 100p 100p 159.9n 320n)
 ra0 a0_src a0 1k
+ra0_n a0_n_src a0_n 1k
 ra1 a1_src a1 1k
+ra1_n a1_n_src a1_n 1k
 ra2 a2_src a2 1k
+ra2_n a2_n_src a2_n 1k
 ra3 a3_src a3 1k
+ra3_n a3_n_src a3_n 1k
 
 * phase enables through 1 kOhm and a two-stage driver like the timing block's
 vwr wren_src 0 pulse(0 {vdd} 5.15n 100p 100p 4.9n 20n)
@@ -36,7 +44,7 @@ xl_wren wren_load wren 0 0 sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.
 xl_wren_p vdd wren vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 driver enables, 1.0 um pmos
 vl_wren wren_load 0 0
 
-xdut a0 a1 a2 a3 rden wren
+xdut a0 a1 a2 a3 a0_n a1_n a2_n a3_n rden wren
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15

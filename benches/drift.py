@@ -35,7 +35,13 @@ def environment(name):
 
 
 def start_stimulus(vdd):
-    """START stays high 1.2 ns plus 0.4 ns a code, low 2 ns; the code changes in the middle of the low phase."""
+    """START stays high 1.2 ns plus 0.4 ns a code, low 2 ns; the code changes as the START source rises.
+
+    In the macro the controller sets a trial's code at the edge that starts its read, and the code reaches the line
+    shortly before START (54 ps at sf on the model bench's read path), so the line's code decode must settle before
+    the selected tap fires. Here the code source switches with the START source, and START follows it through the
+    timing block's gates, so the code leads START at the line by about as much.
+    """
     edge = 100e-12
     start = [(0.0, 0.0)]
     codes = [[(0.0, 0.0)] for _ in range(4)]
@@ -43,7 +49,7 @@ def start_stimulus(vdd):
     for code in range(16):
         fall = rise + START_HIGH[0] + START_HIGH[1] * code
         start += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
-        change = fall + START_LOW / 2
+        change = fall + START_LOW
         for bit in range(4):
             old = vdd * ((code >> bit) & 1)
             new = vdd * (((code + 1) >> bit) & 1) if code < 15 else old

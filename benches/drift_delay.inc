@@ -16,7 +16,7 @@ iibias vdd ibias {ibias}
 vread_q read_q 0 {vdd}
 rstart start_src start_clock 1k
 xstart1 start_clock read_q read_q start_n vdd vss glert_timing_nand3 wn=1.2 wp=0.84
-xstart2 start_n start vdd vss glert_timing_inv wn=0.84 wp=2.0
+xstart2 start_n start vdd vss glert_timing_inv wn=1.2 wp=3.0
 rcode0 code0_src code0 1k
 rcode1 code1_src code1 1k
 rcode2 code2_src code2 1k

@@ -21,11 +21,11 @@ ridle idle_src idle 1k
 * registers and phases
 xtiming clk idle idle cal idle idle idle idle idle
 + idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle
-+ a0 a1 a2 a3 rden wren start
++ a0 a1 a2 a3 a0_n a1_n a2_n a3_n rden wren start
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd vss glert_timing
 
 * row decoder
-xdecoder a0 a1 a2 a3 rden wren
+xdecoder a0 a1 a2 a3 a0_n a1_n a2_n a3_n rden wren
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
@@ -74,7 +74,7 @@ cw_wdone wdone vss 1f
 
 * registers holding row 0 and a read from the previous cycle, so that the read of row 15 that cal forces
 * comes right after an all-bits address change; benches/drift.py sets the replica latch to 1
-.ic v(a0)=0 v(a1)=0 v(a2)=0 v(a3)=0 v(xtiming.rd_q)={vdd}
+.ic v(a0)=0 v(a1)=0 v(a2)=0 v(a3)=0 v(a0_n)={vdd} v(a1_n)={vdd} v(a2_n)={vdd} v(a3_n)={vdd} v(xtiming.rd_q)={vdd}
 
 .save v(clk) v(start) v(rden) v(rwl15) v(xrep.rbl) v(strobe)
 

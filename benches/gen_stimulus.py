@@ -75,6 +75,7 @@ def latch_ic(macro="xm", joint="_"):
     lines = ["* register and sense latch start state"]
     registers = ["rd", "wr"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(BITS)]
     lines += [f".ic v({macro}.xtiming.xreg_{name}.s)={{vdd}}" for name in registers]
+    lines += [f".ic v({macro}.xtiming.xreg_a{i}.s_n)=0" for i in range(4)]
     for sense in [f"xcol{bit}" for bit in range(BITS)] + ["xrep"]:
         node = f"{macro}.xcore.{sense}.xks{joint}"
         lines.append(f".ic v({node}master)={{vdd}} v({node}master_n)=0 v({node}slave)=0")

@@ -18,6 +18,10 @@ ra0 low a0 1k
 ra1 low a1 1k
 ra2 low a2 1k
 ra3 low a3 1k
+ra0_n high a0_n 1k
+ra1_n high a1_n 1k
+ra2_n high a2_n 1k
+ra3_n high a3_n 1k
 rwren low wren 1k
 rcode0 high code0 1k
 rcode1 high code1 1k
@@ -41,7 +45,7 @@ rd14 low d14 1k
 rd15 low d15 1k
 
 * blocks
-xdecoder a0 a1 a2 a3 rden wren wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15 wdone keep_n vdd 0 glert_decoder
+xdecoder a0 a1 a2 a3 a0_n a1_n a2_n a3_n rden wren wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15 wdone keep_n vdd 0 glert_decoder
 xdelay start code0 code1 code2 code3 ibias strobe vdd 0 glert_delay
 xcore wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15 keep_n strobe wren wdone d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 rep vdd 0 glert_core
 

@@ -37,11 +37,11 @@ ridle idle_src idle 1k
 * registers and phases
 xtiming clk ce idle idle ready addr0 addr1 addr2 addr3
 + idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle
-+ a0 a1 a2 a3 rden wren start
++ a0 a1 a2 a3 a0_n a1_n a2_n a3_n rden wren start
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd vss glert_timing
 
 * row decoder
-xdecoder a0 a1 a2 a3 rden wren
+xdecoder a0 a1 a2 a3 a0_n a1_n a2_n a3_n rden wren
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
@@ -81,7 +81,7 @@ xload14 wl14 rwl14 rwlb14 vdd vss model_row_load
 xload15 wl15 rwl15 rwlb15 vdd vss model_row_load
 xcolumns keep_n strobe wren wdone vdd vss model_column_load
 
-* row gate and driver alone: rden high, all four address bits moving at 11 ns and back at 31 ns
+* row gate and driver alone: rden high, both rails of all four address bits moving at 11 ns and back at 31 ns
 vselect_rden select_rden_src 0 {vdd}
 rselect_rden select_rden_src select_rden 1k
 vselect_addr select_addr_src 0 pwl(0 0 11n 0 11.1n {vdd} 31n {vdd} 31.1n 0)
@@ -89,7 +89,12 @@ rselect_a0 select_addr_src select_a0 1k
 rselect_a1 select_addr_src select_a1 1k
 rselect_a2 select_addr_src select_a2 1k
 rselect_a3 select_addr_src select_a3 1k
-xselect select_a0 select_a1 select_a2 select_a3 select_rden idle
+vselect_addr_n select_addr_n_src 0 pwl(0 {vdd} 11n {vdd} 11.1n 0 31n 0 31.1n {vdd})
+rselect_a0_n select_addr_n_src select_a0_n 1k
+rselect_a1_n select_addr_n_src select_a1_n 1k
+rselect_a2_n select_addr_n_src select_a2_n 1k
+rselect_a3_n select_addr_n_src select_a3_n 1k
+xselect select_a0 select_a1 select_a2 select_a3 select_a0_n select_a1_n select_a2_n select_a3_n select_rden idle
 + swl0 swl1 swl2 swl3 swl4 swl5 swl6 swl7 swl8 swl9 swl10 swl11 swl12 swl13 swl14 swl15
 + srwl0 srwl1 srwl2 srwl3 srwl4 srwl5 srwl6 srwl7 srwl8 srwl9 srwl10 srwl11 srwl12 srwl13 srwl14 srwl15
 + srwlb0 srwlb1 srwlb2 srwlb3 srwlb4 srwlb5 srwlb6 srwlb7 srwlb8 srwlb9 srwlb10 srwlb11 srwlb12 srwlb13 srwlb14 srwlb15

@@ -47,11 +47,11 @@ cready ready vss 5f
 * registers and phases
 xtiming clk ce idle cal ready addr0 addr1 addr2 addr3
 + idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle
-+ a0 a1 a2 a3 rden wren start
++ a0 a1 a2 a3 a0_n a1_n a2_n a3_n rden wren start
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd vss glert_timing
 
 * row decoder
-xdecoder a0 a1 a2 a3 rden wren
+xdecoder a0 a1 a2 a3 a0_n a1_n a2_n a3_n rden wren
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15

@@ -72,19 +72,15 @@ rdin15 dodd_src din15 1k
 
 xdut clk ce we cal ready addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ a0 a1 a2 a3 rden wren start
++ a0 a1 a2 a3 a0_n a1_n a2_n a3_n rden wren start
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd_tim 0 glert_timing
 
 * the row decoder is the load of a0..a3, rden and wren
-xdec a0 a1 a2 a3 rden wren
+xdec a0 a1 a2 a3 a0_n a1_n a2_n a3_n rden wren
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
 + wdone keep_n vdd_dec 0 glert_decoder
-cw_a0 a0 0 8.6f
-cw_a1 a1 0 8.6f
-cw_a2 a2 0 8.6f
-cw_a3 a3 0 8.6f
 
 * wren across the columns to 16 write drivers, start to the delay line
 cw_wren wren 0 17f
@@ -118,6 +114,7 @@ xl_d15 d15 vdd 0 data_load
 * register start state: every slave holds 0, so no access is pending
 .ic v(xdut.xreg_rd.s)={vdd} v(xdut.xreg_wr.s)={vdd}
 .ic v(xdut.xreg_a0.s)={vdd} v(xdut.xreg_a1.s)={vdd} v(xdut.xreg_a2.s)={vdd} v(xdut.xreg_a3.s)={vdd}
+.ic v(xdut.xreg_a0.s_n)=0 v(xdut.xreg_a1.s_n)=0 v(xdut.xreg_a2.s_n)=0 v(xdut.xreg_a3.s_n)=0
 .ic v(xdut.xreg_d0.s)={vdd} v(xdut.xreg_d1.s)={vdd} v(xdut.xreg_d2.s)={vdd} v(xdut.xreg_d3.s)={vdd}
 .ic v(xdut.xreg_d4.s)={vdd} v(xdut.xreg_d5.s)={vdd} v(xdut.xreg_d6.s)={vdd} v(xdut.xreg_d7.s)={vdd}
 .ic v(xdut.xreg_d8.s)={vdd} v(xdut.xreg_d9.s)={vdd} v(xdut.xreg_d10.s)={vdd} v(xdut.xreg_d11.s)={vdd}

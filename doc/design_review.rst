@@ -267,18 +267,18 @@ row says otherwise.
      - blocks function at the lag floor
      - RDEN, WREN and START rise after a copy of the slowest row select inside glert_timing, switched at every
        rising edge (failure note "Timing: enables timed by a copy of the row select"). CLK to RDEN at ss grew from
-       0.53 to 1.02 ns.
+       0.53 to 1.02 ns, and is 0.66 ns with the shorter select path of E14.
      - ``select`` bench and row ``select_order``; the macro bench reads row 15 right after row 0 and prints that
        lag (row ``column_lag``); the drift bench reads row 15 right after row 0; the model bench reads row 0
-       right after row 15. Macro bench: strobe after the replica crossing 224.1 (ff) to 442.6 ps (ss), after data column 0's crossing
-       260.2 (ff) to 495.1 ps (fs); select bench and select_order 97.3 ps (ff) to 217.8 ps (ss).
+       right after row 15. Macro bench: strobe after the replica crossing 224.7 (ff) to 421.5 ps (ss), after data column 0's crossing
+       262.6 (ff) to 484.7 ps (fs); select_order 69.2 ps (ff) to 136.4 ps (ss).
    * - E2
      - T0 was mostly gate delay and moved 18 ps while the crossing moved 139 ps over temperature at tt.
      - blocks a specification row
      - T0 comes from a dummy read: a row driver like the decoder's, one read stack at the cell's sizes and a MOS
        capacitor of 1.5 by 1.0 um on the dummy bitline, sensed by an inverter near half VDD, with no row gate copy
        and one strobe inverter after the tap select.
-     - drift bench at five corners. The lowest lag after drift rose from 57.3 ps (ss) to 82.9 ps (fs) to 134.7 ps (ss), still below 150
+     - drift bench at five corners. The lowest lag after drift rose from 57.3 ps (ss) to between 78.6 ps (fs) and 146.8 ps (ss), still below 150
        ps, so ``strobe_drift_low`` stays on the pending list after three recorded attempts on this line (failure
        note "Strobe drift of the delay line").
    * - E3
@@ -286,8 +286,8 @@ row says otherwise.
      - costs margin
      - Each stage's read-stack copy is at the cell's sizes (0.84 by 0.15 um), its middle device on the buffered
        START so that the clear never fights it (failure note "Delay stages that do not clear").
-     - drift bench, window rows at five corners: latch lag plus the smallest step at least 152.2 ps (fs), plus twice the
-       largest at most 606.6 ps (ss).
+     - drift bench, window rows at five corners: latch lag plus the smallest step at least 152.3 ps (ff), plus twice the
+       largest at most 620.1 ps (ss).
    * - E4
      - Ending the read at the strobe instead of the falling edge fails.
      - blocks function if built
@@ -306,7 +306,7 @@ row says otherwise.
        columns are extracted, and the full 17 fF estimate with ``--schematic`` for the schematic columns (supply
        bench). The drift, model and delay benches carry the columns' extracted wire, and benches/drift.py checks it
        against the extraction within 3%.
-     - macro bench on the extracted columns (411.0 uA at tt), supply bench on the schematic columns (275.9 uA at tt).
+     - macro bench on the extracted columns (426.6 uA at tt), supply bench on the schematic columns (285.1 uA at tt).
    * - E7
      - START had no wire load and the drift bench drove it with a stronger gate than the timing block's.
      - costs margin
@@ -357,11 +357,11 @@ row says otherwise.
      - With the read phase after the row select (E1), START rises 1.02 ns after CLK at ss, and the code 15 strobe
        with IBIAS 15% low comes 84.8 ps after CLK falls, against at least 200 ps before.
      - costs margin (codes found at ss are 3 and 4)
-     - None in this revision. The line's largest step at ss is 1.84 times its smallest at ff, 1.98 V, 85 C,
-       so code 15 and the window's low end cannot both hold while CLK to START exceeds about 0.78 ns at ss
-       (failure note "Strobe drift of the delay line", section "Code 15 after the read phase waits for the row
-       select").
-     - row ``code15_margin`` at five corners; on the pending list.
+     - The select path was shortened instead of the line: the address registers give both rails, so the address
+       complement left the select path and its copy, and the predecoder, row gate, registers, clock driver and
+       START driver were sized for speed. START rises 0.660 ns after CLK at ss, 1.62 V, -40 C (failure note
+       "Timing: enables timed by a copy of the row select", version 5).
+     - row ``code15_margin`` on the drift bench at five corners: 248.8 ps (ss) to 1478.9 ps (ff) before CLK falls.
    * - E15
      - The sense latch reads a marginal 0 more easily when it held 0 before. A search trial right after a passing
        trial passed at ff with its strobe 43 ps before the replica crossing, and the macro calibrated one code low
@@ -371,4 +371,43 @@ row says otherwise.
        edge (failure note "Replica latch history moves the calibration at ff"). READY rises at the same edge. The
        first trial (code 7) has no code 0 read before it and can pass early only when the first passing code is 8,
        which no corner reaches; it was left as it is.
-     - macro bench at five corners, row ``strobe_lag``: 224.1 ps at ff (code 3) against 89.1 ps (code 2) before; logic bench (0 failures of 875 checks).
+     - macro bench at five corners, row ``strobe_lag``: 224.7 ps at ff (code 3) against 89.1 ps (code 2) before; logic bench (0 failures of 875 checks).
+   * - E16
+     - With START 0.40 ns after CLK at sf (E14), a trial's code, set at the edge that starts its read, reached the
+       delay line 54 ps before START, and the stage of the selected tap was released 15 ps after tap 0 fired. The
+       strobe at code 1 came 61 ps late, the trial read 0 and the model bench's transistor read path calibrated
+       at code 2 (data column lag 145.0 ps).
+     - blocks a specification row
+     - The delay line's code inverters, code NOR2s and chain-stop NAND2s were sized to release the selected stage
+       before tap 0 fires, and the drift bench switches the code with its START source (failure note "Delay line:
+       code decode slower than START").
+     - model bench at sf: code 3 on both sides, lag 295.0 ps on the transistors; drift bench at five corners with
+       the code switched with START (figures in the failure note "Strobe drift of the delay line").
+
+The shorter select path of E14 was read by one reviewer who had no part in it, from the specification, the
+architecture and a description of the change, with the block benches' decks at twelve supply and temperature
+points. Its two findings cost margin and block nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S5
+     - The timing block draws 10.7 uA more at tt, which leaves 13.4 uA below the 300 uA supply limit, and the
+       decoder's own share was not reported.
+     - costs margin
+     - None. The decoder draws 33.4 uA at tt against 33.6 uA before (decoder bench), and the supply bench gives the
+       total.
+     - supply bench at tt (row ``supply_schematic``).
+   * - S6
+     - The smallest enable lead after a newly addressed row gate is at ff, 1.98 V, -40 C (69.0 ps in the
+       review's deck), a point the timing bench does not run.
+     - costs margin
+     - None. The lead stays positive at every point run. Mismatch over the six stages of the copy was estimated,
+       not simulated, to be well below it.
+     - timing bench at five corners (row ``select_order``); the review's run at twelve points (not in CI).

@@ -72,7 +72,8 @@ def latch_ic(instances, separator):
 
 def register_ic(instance="xtiming"):
     """Registers hold no access and address 0."""
-    return [f".ic v({instance}.xreg_{name}.s)={{vdd}}" for name in REGISTERS]
+    return ([f".ic v({instance}.xreg_{name}.s)={{vdd}}" for name in REGISTERS]
+            + [f".ic v({instance}.xreg_a{index}.s_n)=0" for index in range(4)])
 
 
 def records(text, name, count, log):

@@ -25,7 +25,9 @@ xdcap vss drbl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.0 ad=0.435 as=0.435 pd=
 xdsense drbl tap0 vdd vss glert_delay_inv wn=0.84 wp=2.0 $ trips near vdd/2 like the sense latch, fast into tap0
 
 * starved chain
-xstage1 tap0 tap1 run1 start_local ibias vdd vss glert_delay_stage
+* tap0 comes from the dummy read's sense inverter and starts stage 1 sooner than a restore inverter starts
+* the others, so stage 1 carries a longer capacitor to keep the first step as long as the rest
+xstage1 tap0 tap1 run1 start_local ibias vdd vss glert_delay_stage lcap=0.80
 xstage2 tap1 tap2 run2 start_local ibias vdd vss glert_delay_stage
 xstage3 tap2 tap3 run3 start_local ibias vdd vss glert_delay_stage
 xstage4 tap3 tap4 run4 start_local ibias vdd vss glert_delay_stage
@@ -44,28 +46,31 @@ xstage15 tap14 tap15 run15 start_local ibias vdd vss glert_delay_stage
 xstage16 tap15 tap_end vss start_local ibias vdd vss glert_delay_stage
 
 * chain stop
-* the stage after the selected tap is stopped, so the taps beyond it stay low and draw no current
-xstop1 low0 high0 run1 vdd vss glert_delay_nand2
-xstop2 low1 high0 run2 vdd vss glert_delay_nand2
-xstop3 low2 high0 run3 vdd vss glert_delay_nand2
-xstop4 low3 high0 run4 vdd vss glert_delay_nand2
-xstop5 low0 high1 run5 vdd vss glert_delay_nand2
-xstop6 low1 high1 run6 vdd vss glert_delay_nand2
-xstop7 low2 high1 run7 vdd vss glert_delay_nand2
-xstop8 low3 high1 run8 vdd vss glert_delay_nand2
-xstop9 low0 high2 run9 vdd vss glert_delay_nand2
-xstop10 low1 high2 run10 vdd vss glert_delay_nand2
-xstop11 low2 high2 run11 vdd vss glert_delay_nand2
-xstop12 low3 high2 run12 vdd vss glert_delay_nand2
-xstop13 low0 high3 run13 vdd vss glert_delay_nand2
-xstop14 low1 high3 run14 vdd vss glert_delay_nand2
-xstop15 low2 high3 run15 vdd vss glert_delay_nand2
+* the stage after the selected tap is stopped, so the taps beyond it stay low and draw no current; the
+* stop gates are sized to release the selected tap's stage before tap 0 fires
+xstop1 low0 high0 run1 vdd vss glert_delay_nand2 wn=0.84 wp=1.68
+xstop2 low1 high0 run2 vdd vss glert_delay_nand2 wn=0.84 wp=1.68
+xstop3 low2 high0 run3 vdd vss glert_delay_nand2 wn=0.84 wp=1.68
+xstop4 low3 high0 run4 vdd vss glert_delay_nand2 wn=0.84 wp=1.68
+xstop5 low0 high1 run5 vdd vss glert_delay_nand2 wn=0.84 wp=1.68
+xstop6 low1 high1 run6 vdd vss glert_delay_nand2 wn=0.84 wp=1.68
+xstop7 low2 high1 run7 vdd vss glert_delay_nand2 wn=0.84 wp=1.68
+xstop8 low3 high1 run8 vdd vss glert_delay_nand2 wn=0.84 wp=1.68
+xstop9 low0 high2 run9 vdd vss glert_delay_nand2 wn=0.84 wp=1.68
+xstop10 low1 high2 run10 vdd vss glert_delay_nand2 wn=0.84 wp=1.68
+xstop11 low2 high2 run11 vdd vss glert_delay_nand2 wn=0.84 wp=1.68
+xstop12 low3 high2 run12 vdd vss glert_delay_nand2 wn=0.84 wp=1.68
+xstop13 low0 high3 run13 vdd vss glert_delay_nand2 wn=0.84 wp=1.68
+xstop14 low1 high3 run14 vdd vss glert_delay_nand2 wn=0.84 wp=1.68
+xstop15 low2 high3 run15 vdd vss glert_delay_nand2 wn=0.84 wp=1.68
 
 * code predecode
-xinvcode0 code0 code0_n vdd vss glert_delay_inv
-xinvcode1 code1 code1_n vdd vss glert_delay_inv
-xinvcode2 code2 code2_n vdd vss glert_delay_inv
-xinvcode3 code3 code3_n vdd vss glert_delay_inv
+* The controller sets a trial's code at the edge that starts its read, about 0.15 ns before START at ff, so
+* the code lines are driven hard enough to settle before tap 0 fires, 0.3 ns after START.
+xinvcode0 code0 code0_n vdd vss glert_delay_inv wn=1.0 wp=2.0 $ two code gates
+xinvcode1 code1 code1_n vdd vss glert_delay_inv wn=1.0 wp=2.0 $ two code gates
+xinvcode2 code2 code2_n vdd vss glert_delay_inv wn=1.0 wp=2.0 $ two code gates
+xinvcode3 code3 code3_n vdd vss glert_delay_inv wn=1.0 wp=2.0 $ two code gates
 xlow0 code0 code1 low0 vdd vss glert_delay_nor2
 xlow1 code0_n code1 low1 vdd vss glert_delay_nor2
 xlow2 code0 code1_n low2 vdd vss glert_delay_nor2
@@ -118,7 +123,7 @@ xndrive strobe pick_n vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.
 
 .ends
 
-.subckt glert_delay_stage in out run start nbias vdd vss
+.subckt glert_delay_stage in out run start nbias vdd vss lcap=0.72
 * starved stage
 * The slow node falls through two branches: a read stack copy, whose current follows the cell's
 * over supply and temperature, and a mirror of IBIAS at about the copy's current, which keeps the
@@ -132,7 +137,7 @@ xnrun foot run vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4
 xtrack1 slow in track_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ read stack copy at the cell's sizes, rwl position
 xtrack2 track_mid start track_foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ read stack copy, qn position on start, so that the clear never fights it
 xtrack3 track_foot run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ read stack copy, stopped with the stage
-xcap vss slow vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.72 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ sets the step
+xcap vss slow vss vss sky130_fd_pr__nfet_01v8 w=2.5 l={lcap} ad=0.725 as=0.725 pd=5.58 ps=5.58 $ sets the step
 * restore inverter
 xprestore out slow vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times the nmos, trip near vdd/2
 xnrestore out slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -156,8 +161,8 @@ xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29
 .ends
 
 .subckt glert_delay_nor2 a b y vdd vss
-xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static code path, settles while start is low
-xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static code path, settles while start is low
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code path, minimum
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code path, minimum
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ code path, up before the selected tap fires
+xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ code path, up before the selected tap fires
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ code path, releases the stop
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ code path, releases the stop
 .ends

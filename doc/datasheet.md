@@ -63,32 +63,32 @@ signoff/glert.toml BENCH` on this revision at the corners named, except where th
 | Bits read wrong | tt, 1.4 V (stretch) | 0 | 0 | macro bench |
 | Bits changed by a write and a read issued during calibration | tt, ss, ff, sf, fs | 0 | 0 at each | macro bench |
 | Calibrated code | tt / ss / ff / sf / fs / tt at 1.4 V | | 3 / 3 / 3 / 3 / 4 / 3 | macro bench |
-| Calibrated strobe after the replica RBL crossing, read of row 15 right after row 0 | tt / ss / ff / sf / fs | 150 to 800 ps | 290.5 / 442.6 / 224.1 / 303.3 / 425.1 ps | macro bench |
-| The same strobe after data column 0's RBL crossing | tt / ss / ff / sf / fs | 150 to 800 ps | 334.5 / 484.1 / 260.2 / 328.2 / 495.1 ps | macro bench |
-| Read access, CLK to the last DOUT at 50% | ss, 1.62 V, -40 C / 85 C | 5.0 ns (stretch 3.5 ns) | 2.83 / 2.89 ns | read bench |
+| Calibrated strobe after the replica RBL crossing, read of row 15 right after row 0 | tt / ss / ff / sf / fs | 150 to 800 ps | 282.6 / 421.5 / 224.7 / 289.0 / 413.8 ps | macro bench |
+| The same strobe after data column 0's RBL crossing | tt / ss / ff / sf / fs | 150 to 800 ps | 325.6 / 464.0 / 262.6 / 315.0 / 484.7 ps | macro bench |
+| Read access, CLK to the last DOUT at 50% | ss, 1.62 V, -40 C / 85 C | 5.0 ns (stretch 3.5 ns) | 2.45 / 2.53 ns | read bench |
 | Lowest RBL before the code 15 strobe, selected cell 1, others 0 | ff, 1.98 V, 85 C | 80% of VDD | 99.99% | leak bench |
-| Supply current, writes and reads alternating at 100 MHz, schematic column and replica | tt | 300 uA | 275.9 uA | supply bench |
-| Supply current, the same sequence, extracted columns | tt | none on this view | 411.0 uA | macro bench |
-| Supply current, the same sequence, extracted columns | ss / ff / sf / fs / tt at 1.4 V | none | 354.9 / 496.9 / 436.6 / 392.5 / 312.9 uA | macro bench |
+| Supply current, writes and reads alternating at 100 MHz, schematic column and replica | tt | 300 uA | 285.1 uA | supply bench |
+| Supply current, the same sequence, extracted columns | tt | none on this view | 426.6 uA | macro bench |
+| Supply current, the same sequence, extracted columns | ss / ff / sf / fs / tt at 1.4 V | none | 368.2 / 507.3 / 449.6 / 399.8 / 319.9 uA | macro bench |
 | Hold and read SNM, worst of 30 samples | 1.62 V, five corners, -40 and 85 C | 200 mV | 543.7 mV (sf, -40 C) | cell bench, schematic cell, CI of 12141e2 |
 | Write margin, worst of 30 samples | 1.62 V, five corners, -40 and 85 C | 300 mV | 457.9 mV (fs) | cell bench, schematic cell, CI of 12141e2 |
 | Replica against data column decision time, sigma of 30 samples | ss / fs | 37.5 ps | 26.4 / 32.9 ps | match bench at 66319e1 (redrawn replica) |
-| Lag after drift, lowest / highest over the quantised range | five corners | 150 to 800 ps | 82.9 (fs) / 691.5 ps (ss) | drift bench |
-| Latch lag plus the smallest step / plus twice the largest, IBIAS within 15% | five corners | 150 / 800 ps | 152.2 (fs) / 606.6 ps (ss) | drift bench |
+| Lag after drift, lowest / highest over the quantised range | five corners | 150 to 800 ps | 78.6 (fs) / 698.6 ps (ss) | drift bench |
+| Latch lag plus the smallest step / plus twice the largest, IBIAS within 15% | five corners | 150 / 800 ps | 152.3 (ff) / 620.1 ps (ss) | drift bench |
 | IBIAS settling to 2% of the step | tt, ss | 100 ns | 20.5 ns | settle bench, schematic delay line |
 
 The specification bounds the supply current on the schematic. signoff judges every row on the extracted columns,
 so its supply_current row is listed as open with a reason that starts with `tool:`, and the supply bench
 (`benches/supply.py`, row supply_schematic) holds the schematic to the limit. It runs the macro deck unchanged with
 the schematic column and replica beside the periphery that signoff gives it, and with the stimulus written in the
-schematic's node names, at `signoff sim signoff/glert.toml supply --corner tt` (275.9 uA, 0 bits wrong, code 2). The controller's
+schematic's node names, at `signoff sim signoff/glert.toml supply --corner tt` (285.1 uA, 0 bits wrong, code 2). The controller's
 supply current is in neither figure. From its routed layout it draws about 81 uA at 1.8 V and tt (146.2 uW,
 OpenSTA's estimate, Controller).
 
 The match figures come from the match bench on the redrawn replica at 66319e1, whose column and replica are the ones
-of this revision. The lowest lag after drift misses its limit after three recorded attempts on the dummy-read line,
-and the code 15 strobe at ss comes after CLK falls (failure note "Strobe drift of the delay line"). The runs are
-listed in `signoff/pending` with the other open items.
+of this revision. The lowest lag after drift misses its limit after three recorded attempts on the dummy-read line
+(failure note "Strobe drift of the delay line"), and the case is listed in `signoff/pending` with the other open
+items.
 
 ![Calibrated code and strobe lag over the corners](plots/corners.png)
 
@@ -150,17 +150,17 @@ trial that read 1).
 
 | Corner | Code, model / transistors | Access | Error | Replica crossing after START | Error | Replica lag | Data column lag | Nearest trial margin |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3 / 3 | 1.947 / 1.966 ns | 0.99% | 0.665 / 0.662 ns | 0.42% | 273.3 / 277.7 ps | 273.4 / 282.0 ps | 48.5 / 65.1 ps |
-| ss | 3 / 3 | 2.823 / 2.836 ns | 0.47% | 0.832 / 0.866 ns | 4.00% | 457.0 / 415.9 ps | 457.1 / 417.0 ps | 89.6 / 61.4 ps |
-| ff | 3 / 3 | 1.501 / 1.532 ns | 2.03% | 0.533 / 0.531 ns | 0.43% | 208.1 / 218.0 ps | 208.1 / 218.0 ps | 48.5 / 63.1 ps |
-| sf | 3 / 3 | 1.627 / 1.636 ns | 0.55% | 0.501 / 0.490 ns | 2.12% | 284.3 / 295.7 ps | 284.4 / 295.0 ps | -52.6 / -32.6 ps |
-| fs | 4 / 4 | 2.613 / 2.635 ns | 0.85% | 0.947 / 0.947 ns | 0.04% | 409.2 / 402.0 ps | 409.3 / 400.0 ps | -39.8 / -37.0 ps |
+| tt | 3 / 3 | 1.691 / 1.726 ns | 2.03% | 0.660 / 0.661 ns | 0.03% | 266.4 / 275.4 ps | 266.5 / 271.0 ps | 40.5 / 60.4 ps |
+| ss | 3 / 3 | 2.412 / 2.462 ns | 2.03% | 0.848 / 0.875 ns | 3.17% | 418.1 / 400.8 ps | 418.1 / 404.0 ps | 49.2 / 34.4 ps |
+| ff | 3 / 3 | 1.321 / 1.346 ns | 1.83% | 0.536 / 0.535 ns | 0.21% | 200.8 / 212.3 ps | 200.8 / 211.0 ps | 40.4 / 58.7 ps |
+| sf | 3 / 3 | 1.387 / 1.414 ns | 1.94% | 0.507 / 0.492 ns | 3.03% | 266.1 / 295.0 ps | 266.2 / 292.0 ps | -72.8 / -37.2 ps |
+| fs | 4 / 4 | 2.328 / 2.367 ns | 1.67% | 0.946 / 0.951 ns | 0.60% | 395.5 / 398.8 ps | 395.7 / 397.0 ps | -55.5 / -48.0 ps |
 
 Each pair gives the model first. Limits: access error 10% (model_access), crossing error 5% (model_crossing), access
 at ss 5.0 ns (model_access_ss), lag 150 to 800 ps (model_lag). The transistor access here is shorter than the read
 bench's, which times the last DOUT of the whole macro. The fitted parameters at tt are c_rbl 69.2 fF, i_read
-161.3 uA, rwl_edge 161.4 ps, T0 446 ps, step 164.1 ps, t_latch 60.7 ps and t_dout 305.7 ps. The bench takes about
-4 minutes a corner at tt (129 s of block simulations, 66 s for the transistor read path).
+161.3 uA, rwl_edge 159.1 ps, T0 431 ps, step 165.2 ps, t_latch 60.7 ps and t_dout 305.7 ps. The bench takes about
+4 to 5 minutes a corner (153 s of block simulations and 103 s for the transistor read path at tt).
 
 ### Records over supply, temperature and IBIAS
 
@@ -210,21 +210,22 @@ synchronise it first.
 
 ## Block timing
 
-Block benches at the corner named, each block loaded by its next stage (schematic). The CLK to RDEN row and the
-block currents come from `signoff sim signoff/glert.toml timing decoder --corner C` on this revision (ss at 85 C
-with `--at temp=85`). The other rows of the first table were not rerun on this revision.
+Block benches at the corner named, each block loaded by its next stage (schematic). The CLK to RDEN and RDEN to
+RWL rows and the block currents come from `signoff sim signoff/glert.toml timing decoder --corner C` on this
+revision (ss at 85 C with `--at temp=85`). The other rows of the first table were not rerun on this revision.
 
 | Step | tt | ss, -40 C | ss, 85 C | Budget at ss |
 |---|---|---|---|---|
-| CLK at the pin to RDEN, read of row 5 after row 10 (timing bench) | 0.69 ns | 1.02 ns | 0.99 ns | 0.45 ns |
-| RDEN to RWL at 50% (decoder bench) | 0.17 ns | 0.24 ns | 0.24 ns | 0.55 ns |
+| CLK at the pin to RDEN, read of row 5 after row 10 (timing bench) | 0.47 ns | 0.66 ns | 0.66 ns | 0.45 ns |
+| RDEN to RWL at 50% (decoder bench) | 0.16 ns | 0.23 ns | 0.23 ns | 0.55 ns |
 | RWL to RBL at VDD/2 (column bench) | 0.30 ns | | 0.49 ns | 0.65 ns |
 | STROBE to DOUT at 50% (keeper_sense bench) | | 0.23 to 0.25 ns | 0.23 to 0.25 ns | 0.35 ns |
 | Keeper restore to 0.95 VDD (column bench) | | 1.12 ns | | 2 ns |
 
-RDEN, WREN and START rise after a copy of the slowest row select in the timing block (an address register, the
-address complement, a predecoder and a row gate at the decoder's sizes), so that RWL follows RDEN on every read,
-calibration included. RDEN rises 97.3 ps (ff) to 217.8 ps (ss) after the newly addressed row gate (row
+The address registers give both rails of the address to the decoder. RDEN, WREN and START rise after a copy of
+the slowest row select in the timing block (an address register whose output rises at every edge, a predecoder with
+both inputs rising and a row gate, at the decoder's sizes and loads), so that RWL follows RDEN on every read,
+calibration included. RDEN rises 69.2 ps (ff) to 136.4 ps (ss) after the newly addressed row gate (row
 select_order), and CLK to RDEN misses its budget by the cost of the copy and two phase gates (failure note "Timing:
 enables timed by a copy of the row select").
 
@@ -234,32 +235,34 @@ decoder with its row, keeper and write driver loads.
 
 | Block | tt | ss | ff | sf | fs | Budget at tt |
 |---|---|---|---|---|---|---|
-| glert_timing (timing bench) | 90.8 uA | 78.3 uA | 108.3 uA | 97.6 uA | 84.4 uA | 55 uA |
-| glert_decoder (decoder bench) | 33.6 uA | 28.9 uA | 44.3 uA | 36.5 uA | 31.6 uA | 30 uA |
+| glert_timing (timing bench) | 101.5 uA | 87.4 uA | 122.2 uA | 108.8 uA | 94.5 uA | 55 uA |
+| glert_decoder (decoder bench) | 33.4 uA | 28.7 uA | 44.1 uA | 36.3 uA | 31.4 uA | 30 uA |
 
 Both blocks miss their budgets at tt, and the misses are listed as open.
 
-The delay line takes T0 from a dummy read: a row driver like the decoder's, one read stack at the cell's sizes and
-a MOS capacitor of 1.5 by 1.0 um on the dummy bitline, sensed by an inverter near half VDD. Each of its 16 stages
+The delay line takes T0 from a dummy read: a row driver like the decoder's, one read stack at the cell's sizes and a
+MOS capacitor of 1.5 by 1.0 um on the dummy bitline, sensed by an inverter near half VDD. Each of its 16 stages
 discharges a slow node through a copy of the read stack at the cell's sizes and a mirror of IBIAS, and one inverter
-on the tap select drives STROBE. The drift bench (`signoff sim signoff/glert.toml drift --corner C`, schematic delay
-line with the extracted replica) gives, at nominal IBIAS:
+on the tap select drives STROBE. CODE may change as late as about 50 ps before START rises, as it does in a search
+trial, because the code lines settle before tap 0 fires (failure note "Delay line: code decode slower than START").
+The drift bench (`signoff sim signoff/glert.toml drift --corner C`, schematic delay line with the extracted replica)
+gives, at nominal IBIAS:
 
 | Corner | T0, 1.98 V, -40 C to 1.62 V, 85 C | Steps at 1.62 V, -40 C | Steps at 1.98 V, 85 C |
 |---|---|---|---|
-| tt | 0.357 to 0.558 ns | 178.4 to 191.5 ps | 142.4 to 151.5 ps |
-| ss | 0.416 to 0.675 ns | 207.2 to 222.2 ps | 161.1 to 172.6 ps |
-| ff | 0.307 to 0.466 ns | 157.6 to 167.6 ps | 129.2 to 134.8 ps |
-| sf | 0.350 to 0.530 ns | 193.0 to 200.5 ps | 148.9 to 155.4 ps |
-| fs | 0.367 to 0.593 ns | 171.8 to 187.9 ps | 137.7 to 149.1 ps |
+| tt | 0.343 to 0.539 ns | 183.3 to 196.7 ps | 144.3 to 155.4 ps |
+| ss | 0.399 to 0.651 ns | 212.8 to 229.1 ps | 164.7 to 178.4 ps |
+| ff | 0.300 to 0.454 ns | 160.9 to 170.7 ps | 128.6 to 137.0 ps |
+| sf | 0.335 to 0.515 ns | 191.9 to 204.3 ps | 149.4 to 157.6 ps |
+| fs | 0.356 to 0.574 ns | 180.3 to 192.9 ps | 141.6 to 154.0 ps |
 
 Over every supply and temperature extreme and IBIAS nominal and 15% off, the latch lag plus the smallest step is at
-least 152.2 ps (fs) and the lag plus twice the largest step at most 606.6 ps (ss), code 0 leads the earliest replica
-crossing by at least 131.3 ps (ff), and code 14 strobes at least 1.58 ns after the latest. A code found at one
-extreme and used at another keeps a lag of at most 691.5 ps (ss), but the lag can fall to 82.9 ps (fs) against the
-specification's 150 ps, and the code 15 strobe at ss with IBIAS 15% low comes 84.8 ps after CLK falls against 200 ps
-before it. Both are open (failure note "Strobe drift of the delay line"). The delay bench at tt gives 10.1 uA static
-(IBIAS into its diode) and 90.0 uA switching in a code 4 cycle; the settle bench gives 20.5 ns at tt and ss.
+least 152.3 ps (ff) and the lag plus twice the largest step at most 620.1 ps (ss), code 0 leads the earliest replica
+crossing by at least 144.0 ps (ff), code 14 strobes at least 1.58 ns after the latest, and the code 15 strobe lands
+at least 248.8 ps (ss) before CLK falls. A code found at one extreme and used at another keeps a lag of at most
+698.6 ps (ss), but the lag can fall to 78.6 ps (fs) against the specification's 150 ps, which is open (failure note
+"Strobe drift of the delay line"). The delay bench at tt gives 10.2 uA static (IBIAS into its diode) and 90.3 uA
+switching in a code 4 cycle; the settle bench gives 20.5 ns at tt and ss.
 
 ## Simulation record
 
@@ -277,8 +280,8 @@ reads). The figures below were taken with one to four other runs on the machine.
 | macro bench, tt | extracted columns, compact draw, first delay line | 7,162 | 766 s | 903 s | 4.0 GB |
 | macro bench, tt / ss / ff / sf / fs (CI of 092451c) | extracted columns | 7,400 / 7,468 / 7,546 / 7,665 / 6,946 | 737 / 738 / 743 / 1,246 / 680 s | 864 / 867 / 845 / 1,332 / 806 s | 4.4 GB |
 | macro bench, tt, 1.4 V (CI of 092451c) | extracted columns | 6,650 | 684 s | 791 s | 4.4 GB |
-| macro bench, tt / ss / ff / sf / fs, `signoff sim` on this revision | extracted columns | | 863 / 867 / 860 / 1,323 / 777 s | | |
-| macro bench, tt, 1.4 V, `signoff sim` on this revision | extracted columns | | 776 s | | |
+| macro bench, tt / ss / ff / sf / fs, `signoff sim` on this revision | extracted columns | | 1,014 / 1,141 / 1,069 / 1,915 / 981 s | | |
+| macro bench, tt, 1.4 V, `signoff sim` on this revision | extracted columns | | 944 s | | |
 | read bench, ss, -40 C / 85 C (CI of 092451c) | extracted columns | | 162 / 190 s | 261 / 334 s | |
 | macro bench, tt, on the schematic columns after the other runs (CI of 092451c) | schematic columns | | | about 12 min, alone | |
 | supply bench, tt (`signoff sim`, other runs on the machine) | schematic column and replica | | | about 11 min | |
@@ -375,7 +378,8 @@ A plain capacitor in this project is always a wire or load estimate. The delay b
 51 fF stands for sense-latch gates, is scaled whole. A drawn block is simulated from its extraction and keeps its
 extracted capacitance.
 
-The runs were made on this revision: glert_bitcell, glert_keeper_sense and glert_wdrv as committed, glert_decoder
+The runs below were made on an earlier revision and were not rerun after the timing block, decoder and delay line
+changed (listed as open, review_E13): glert_bitcell, glert_keeper_sense and glert_wdrv as committed, glert_decoder
 with the 3.0 um predecoder PMOS, and glert_column extracted from its drawn layout (build/layout/glert_column.gds).
 The column's figures therefore come from the extracted layout, and all others from the schematic. The cell bench
 runs 30 fixed-seed mismatch samples at each point, so its figures are the range of the samples. At the wire point

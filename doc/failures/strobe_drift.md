@@ -105,7 +105,7 @@ IBIAS mirror.
 | dummy read | precharge PMOS on the dummy row, read stack like the cell's, MOS capacitor | 0.84/0.15 um each, capacitor 1.5 by 1.0 um |
 | sense | inverter on the dummy bitline, tap 0 | 0.84/2.0 um |
 | stage current | read stack copy at the cell's sizes (middle device on the buffered START), IBIAS mirror | 0.84/0.15 um, mirror 2.5/0.5 um (ten times the diode's w/l) |
-| stage capacitor | xcap, MOS capacitor on the slow node | 2.5 by 0.72 um |
+| stage capacitor | xcap, MOS capacitor on the slow node | 2.5 by 0.72 um (stage 1 2.5 by 0.80 um, below) |
 | stage clear | PMOS on the buffered START | 3.0 um |
 | tap select | group, code and tap devices in series on pick_n | 3.0 um each |
 | strobe driver | one inverter on pick_n | 16 um PMOS, 1.0 um NMOS |
@@ -215,33 +215,56 @@ loses 9 ps, so the ratio stays. The PMOS capacitor of attempt 2 was meant to add
 where it inverts for more of the swing, but it added about as much at 1.62 V. Attempt 3 takes the ratio to 1.66,
 because the mirror's current does not follow process; scaled to meet code 15 its steps would leave window_low at ff
 at about 156 ps, with no margin on either row, and without the read-stack copy the lowest lag after drift falls to
-108.2 ps at ss and 86.5 ps at ff. The row stays on the pending list with its figure. The code found at ss is 3 or
+108.2 ps at ss and 86.5 ps at ff. The code found at ss is 3 or
 4 at every extreme; a code 15 strobe 84.8 ps after the falling edge still comes before RDEN falls (0.53 ns after CLK
-at ss on the select bench), but no bench reads with it. The next candidates are a read phase that starts sooner
+at ss on the select bench), but no bench reads with it. The candidates named then were a read phase that starts sooner
 after CLK (address complements from the registers, which take one gate out of the select path and its copy) or a
 line whose step ratio over process, supply and IBIAS stays below about 1.6.
 
+### Fix: a shorter select path
+
+The fix came from the read phase, not the line. The address registers now give both rails, so the address
+complement left the select path and its copy, and the predecoder, row gate, registers, clock driver and START
+driver were sized for speed (failure note "Timing: enables timed by a copy of the row select", version 5). START
+rises 0.660 ns after CLK at ss, 1.62 V, -40 C on the drift bench (1.024 ns before), and the line is unchanged. The
+code 15 strobe with IBIAS 15% low lands 248.8 ps before CLK falls at ss, and code15_margin is met at all five
+corners (table below).
+
+## First step
+
+Tap 0 comes from the dummy read's sense inverter, whose edge is faster than a restore inverter's, so stage 1 starts
+sooner and the first step ran 9 to 14 ps shorter than the others at every extreme. Once the bench changed the code
+shortly before START (failure note "Delay line: code decode slower than START"), the first step set window_low at
+ff, 1.98 V, 85 C with IBIAS 15% high: 27.1 ps of latch lag and a 123.2 ps step gave 150.3 ps. Stage 1's capacitor
+is now 2.5 by 0.80 um, which gave 154.6 ps there with that stimulus, and 152.3 ps with the code switched with the
+START source and the stop gates sized up, as committed (`signoff sim signoff/glert.toml drift --corner ff`). The
+smallest step at ff is then that from code 3 to code 4.
+
 ## State
 
-The third sizing of the dummy-read line is in spice/glert_delay.sp. On this revision the drift bench reads row 15
-right after row 0 and drives START through the timing block's NAND3 and inverter. It gives
+The third sizing of the dummy-read line is in spice/glert_delay.sp, with the faster code decode and stage 1's longer
+capacitor. The drift bench reads row 15 right after row 0, drives START through the timing block's NAND3 and
+inverter at their present sizes and switches the code with its START source. It gives
 (`signoff sim signoff/glert.toml drift --corner C`, schematic line, extracted replica):
 
 | Corner | drift_low | drift_high | window_low | window_high | code0_lead | code14_lag | code15_margin |
 |---|---|---|---|---|---|---|---|
-| tt | 114.8 | 577.9 | 177.9 | 504.6 | 154.6 | 1764.5 | 653.7 |
-| ss | 134.7 | 691.5 | 203.2 | 606.6 | 176.9 | 2003.8 | -84.8 |
-| ff | 89.4 | 482.1 | 152.7 | 415.9 | 131.3 | 1578.5 | 1247.5 |
-| sf | 91.2 | 581.9 | 185.0 | 504.1 | 140.6 | 1845.6 | 537.2 |
-| fs | 82.9 | 563.7 | 152.2 | 504.7 | 172.5 | 1704.6 | 624.3 |
+| tt | 124.0 | 584.1 | 181.6 | 513.5 | 174.1 | 1760.4 | 926.4 |
+| ss | 146.8 | 698.6 | 206.1 | 620.1 | 201.5 | 1997.7 | 248.8 |
+| ff | 98.8 | 484.7 | 152.3 | 421.7 | 144.0 | 1576.8 | 1478.9 |
+| sf | 102.9 | 583.3 | 185.6 | 511.6 | 162.5 | 1840.9 | 868.7 |
+| fs | 78.6 | 572.7 | 156.4 | 515.6 | 187.4 | 1705.9 | 896.5 |
 
-All figures are in ps. drift_low misses 150 ps at all five corners after three recorded attempts on this line, and
-code15_margin misses 200 ps at ss (section above); both stand on the pending list. Every other row is met. The
-replica's crossing after START is the same as on a read that repeats row 15 (0.8705 against 0.8706 ns at ss,
-1.62 V, -40 C), because RWL now follows RDEN on every read.
+All figures are in ps. drift_low misses 150 ps at all five corners after three recorded attempts on this line and
+stands on the pending list. Every other row is met. Against the runs with the slower select path and the code changed 1 ns before START,
+drift_low moved by -4.3 (fs) to +12.1 ps (ss). The lag after drift is quantised, so a change of a few ps in one
+strobe can move the code found at an extreme by one and a figure by tens of ps.
+With the slower path the replica's crossing after START was the same as on a read that repeats row 15 (0.8705
+against 0.8706 ns at ss, 1.62 V, -40 C), because RWL follows RDEN on every read. That comparison was not rerun with
+the shorter path.
 
 The settle bench gives 20.5 ns at tt and ss (`signoff sim signoff/glert.toml settle --corner C`). The delay bench
 loads the strobe as the macro does (17 latch clocks, 1 fF of core wire and the columns' 81.8 fF). On it the line
-draws 10.1 uA of static bias at tt and ss, and 90.0 uA (tt) and 80.4 uA (ss) of switching current in a cycle at
-code 4 (`signoff sim signoff/glert.toml delay --corner C`). Its code 0 strobe comes 0.435 ns (tt) and 0.600 ns
-(ss) after START, with steps of 157.1 to 165.3 ps (tt) and 208.5 to 221.2 ps (ss) at IBIAS nominal.
+draws 10.2 uA (tt) and 10.1 uA (ss) of static bias, and 90.3 uA (tt) and 80.2 uA (ss) of switching current in a
+cycle at code 4 (`signoff sim signoff/glert.toml delay --corner C`). Its code 0 strobe comes 0.427 ns (tt) and
+0.587 ns (ss) after START, with steps of 160.6 to 167.1 ps (tt) and 215.5 to 221.1 ps (ss) at IBIAS nominal.
