@@ -61,7 +61,7 @@ xreg_d15 din15 d15 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driv
 
 * row select copy
 * A copy of the slowest row select edge, switched at every rising edge and restored while CLK is low: an
-* address register whose output rises, the predecoder falling from its foot input and the row gate rising,
+* address register whose output rises, the predecoder falling with both inputs rising and the row gate rising,
 * each at the decoder's sizes and loads. The enables rise after it, so a newly addressed row is selected
 * before its read or write wordline.
 xsel_reg sel_a ckp ckn vdd vss glert_timing_select_register $ address register copy, one rail
