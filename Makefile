@@ -1,6 +1,6 @@
 RTL := rtl/glert_ctrl.sv rtl/glert_ctrl_cosim.sv
 COSIM_LIB := build/rtl/glert_ctrl_cosim.so
-GENERATED := spice/glert_core.sp benches/macro_stimulus.inc benches/macro_schedule.json benches/read_stimulus.inc benches/leak_stimulus.inc
+GENERATED := spice/glert_core.sp benches/macro_stimulus.inc benches/macro_schedule.json benches/lag_stimulus.inc benches/lag_schedule.json benches/read_stimulus.inc benches/leak_stimulus.inc
 CONFIGS := signoff/glert_column.toml signoff/glert.toml
 # four whole-circuit runs of 4.4 GB each fit the 24 GB machine beside the small benches
 JOBS ?= 4

@@ -37,10 +37,10 @@ def environment(name):
 def start_stimulus(vdd):
     """START stays high 1.2 ns plus 0.4 ns a code, low 2 ns; the code changes as the START source rises.
 
-    In the macro the controller sets a trial's code at the edge that starts its read, and the code reaches the line
-    shortly before START (54 ps at sf on the model bench's read path), so the line's code decode must settle before
-    the selected tap fires. Here the code source switches with the START source, and START follows it through the
-    timing block's gates, so the code leads START at the line by about as much.
+    In the macro the code register switches the line's code at the edge that starts a read, ahead of START by the
+    timing bench's code lead. Here the code source switches with the START source, and START follows it through the
+    timing block's gates only, so the code leads START by less than in the macro and the line's code decode must
+    settle before the selected tap fires.
     """
     edge = 100e-12
     start = [(0.0, 0.0)]

@@ -19,9 +19,9 @@ vidle idle_src 0 0
 ridle idle_src idle 1k
 
 * registers and phases
-xtiming clk idle idle cal idle idle idle idle idle
+xtiming clk idle idle cal idle idle idle idle idle idle idle idle idle
 + idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle
-+ a0 a1 a2 a3 a0_n a1_n a2_n a3_n rden wren start
++ a0 a1 a2 a3 a0_n a1_n a2_n a3_n c0 c1 c2 c3 rden wren start
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd vss glert_timing
 
 * row decoder

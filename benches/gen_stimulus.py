@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the input sources, array start state and expected reads of the macro, read and leak benches."""
+"""Types out the input sources, array start state and expected reads of the macro, lag, read and leak benches."""
 
 import json
 import sys
@@ -12,7 +12,7 @@ CHANGE = 0.2  # ns after a rising edge, where the inputs move
 EDGE = 0.1  # ns, every input edge
 SAMPLE_BEFORE = 0.1  # ns before the next rising edge, where DOUT is read
 RESET_EDGES = 2  # RST_N rises after this many edges
-READY_EDGE = 12  # READY is high before the next edge, also after the confirming trial at code 15
+READY_EDGE = 13  # READY is high before the next edge, also after the confirming trial at code 15
 ROWS = 16
 BITS = 16
 INPUTS = ["ce", "we"] + [f"addr{i}" for i in range(4)] + [f"din{i}" for i in range(BITS)]
@@ -73,7 +73,7 @@ def sources(schedule, stop):
 def latch_ic(macro="xm", joint="_"):
     """Registers hold no access and every sense latch reads 1, so the operating point has one solution."""
     lines = ["* register and sense latch start state"]
-    registers = ["rd", "wr"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(BITS)]
+    registers = ["rd", "wr"] + [f"a{i}" for i in range(4)] + [f"c{i}" for i in range(4)] + [f"d{i}" for i in range(BITS)]
     lines += [f".ic v({macro}.xtiming.xreg_{name}.s)={{vdd}}" for name in registers]
     lines += [f".ic v({macro}.xtiming.xreg_a{i}.s_n)=0" for i in range(4)]
     for sense in [f"xcol{bit}" for bit in range(BITS)] + ["xrep"]:
@@ -144,6 +144,32 @@ def macro(joint, folder=HERE):
     (HERE / "macro_schedule.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
+def slowest(row):
+    """The replica's own slowest pattern in the data columns: one 0 a column, in row 0 for the even columns and in
+    row 15 for the odd ones, every other cell 1."""
+    return {0: 0xAAAA, ROWS - 1: 0x5555}.get(row, 0xFFFF)
+
+
+def lag(joint):
+    """Calibration, then rows 0, 15, 0, 15, each read right after an all-bits address change, with every data
+    column holding its one 0 on one of the two rows."""
+    start = READY_EDGE + 1
+    rows = [0, ROWS - 1, 0, ROWS - 1]
+    schedule = {start + index: ("read", row, slowest(row)) for index, row in enumerate(rows)}
+    reads = [{"edge": start + index, "row": row, "expect": slowest(row)} for index, row in enumerate(rows)]
+    last = start + len(rows)
+    lines = sources(schedule, last)
+    lines += latch_ic(joint=joint) + array_ic(slowest, joint=joint)
+    lines += ["* schedule times", f".param t_stop={edge(last):.3f}n"]
+    write(HERE / "lag_stimulus.inc", lines)
+    record = {
+        "generator": "benches/gen_stimulus.py",
+        "period_ns": PERIOD, "first_edge_ns": FIRST_EDGE, "sample_before_ns": SAMPLE_BEFORE,
+        "ready_edge": READY_EDGE, "reads": reads,
+    }
+    (HERE / "lag_schedule.json").write_text(json.dumps(record, indent=1) + "\n")
+
+
 def read(joint):
     """Slowest 0 read (row 5 at 0, the other rows at 1) right after an all-bits address change, then a 1 read
     right after it in every column."""
@@ -171,6 +197,7 @@ if __name__ == "__main__":
         macro(".", Path(sys.argv[2]))
     elif len(sys.argv) == 1:
         macro("_")
+        lag("_")
         read("_")
         leak("_")
     else:

@@ -25,9 +25,9 @@ rready vdd ready 1k
 rcal cal 0 1k
 rdin din 0 1k
 
-xdut clk ce we cal ready addr0 addr1 addr2 addr3
+xdut clk ce we cal ready addr0 addr1 addr2 addr3 din din din din
 + din din din din din din din din din din din din din din din din
-+ a0 a1 a2 a3 a0_n a1_n a2_n a3_n rden wren start
++ a0 a1 a2 a3 a0_n a1_n a2_n a3_n c0 c1 c2 c3 rden wren start
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd_tim 0 glert_timing
 
 xdec a0 a1 a2 a3 a0_n a1_n a2_n a3_n rden wren

@@ -44,6 +44,10 @@ vdodd dodd_src 0 pwl(0n 0 5.2n 0 5.3n {vdd} 15.2n {vdd} 15.3n 0 35.2n 0 35.3n {v
 vready ready_src 0 pwl(0n 0 15.1n 0 15.2n {vdd})
 vcal cal_src 0 pwl(0n 0 55.1n 0 55.2n {vdd} 65.1n {vdd} 65.2n 0 75.6n 0 75.7n {vdd} 85.6n {vdd} 85.7n 0)
 
+* the delay code moves between 0 and 15 after edges 0 to 8 and 15 to 20, so the code registers switch at
+* every edge but those of the current window, where the code stands as it does after calibration
+vcode code_src 0 pwl(0n 0 5.2n 0 5.3n {vdd} 15.2n {vdd} 15.3n 0 25.2n 0 25.3n {vdd} 35.2n {vdd} 35.3n 0 45.2n 0 45.3n {vdd} 55.2n {vdd} 55.3n 0 65.2n 0 65.3n {vdd} 75.2n {vdd} 75.3n 0 85.2n 0 85.3n {vdd} 155.2n {vdd} 155.3n 0 165.2n 0 165.3n {vdd} 175.2n {vdd} 175.3n 0 185.2n 0 185.3n {vdd} 195.2n {vdd} 195.3n 0 205.2n 0 205.3n {vdd})
+
 * every input through 1 kOhm
 rce ce_src ce 1k
 rwe we_src we 1k
@@ -53,6 +57,10 @@ raddr0 addr0_src addr0 1k
 raddr1 addr1_src addr1 1k
 raddr2 addr2_src addr2 1k
 raddr3 addr3_src addr3 1k
+rcode0 code_src code0 1k
+rcode1 code_src code1 1k
+rcode2 code_src code2 1k
+rcode3 code_src code3 1k
 rdin0 deven_src din0 1k
 rdin1 dodd_src din1 1k
 rdin2 deven_src din2 1k
@@ -70,9 +78,9 @@ rdin13 dodd_src din13 1k
 rdin14 deven_src din14 1k
 rdin15 dodd_src din15 1k
 
-xdut clk ce we cal ready addr0 addr1 addr2 addr3
+xdut clk ce we cal ready addr0 addr1 addr2 addr3 code0 code1 code2 code3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ a0 a1 a2 a3 a0_n a1_n a2_n a3_n rden wren start
++ a0 a1 a2 a3 a0_n a1_n a2_n a3_n c0 c1 c2 c3 rden wren start
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd_tim 0 glert_timing
 
 * the row decoder is the load of a0..a3, rden and wren
@@ -87,6 +95,17 @@ cw_wren wren 0 17f
 xl_wren 0 wren 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 driver enables of 1 um
 cw_start start 0 8.6f
 xl_start 0 start 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 5 fF of delay line input
+
+* delay code: the delay line's code inverter and two code gates, and 50 um of wire each
+.subckt code_load c vdd vss
+xgn vss c vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inverter nmos 1.0 and two nor2 nmos 1.5
+xgp vdd c vdd vdd sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ inverter pmos 2.0 and two nor2 pmos 4.0
+cw c vss 10f
+.ends
+xl_c0 c0 vdd 0 code_load
+xl_c1 c1 vdd 0 code_load
+xl_c2 c2 vdd 0 code_load
+xl_c3 c3 vdd 0 code_load
 
 * write data: one driver gate and the wire across the row each
 .subckt data_load d vdd vss
@@ -115,6 +134,7 @@ xl_d15 d15 vdd 0 data_load
 .ic v(xdut.xreg_rd.s)={vdd} v(xdut.xreg_wr.s)={vdd}
 .ic v(xdut.xreg_a0.s)={vdd} v(xdut.xreg_a1.s)={vdd} v(xdut.xreg_a2.s)={vdd} v(xdut.xreg_a3.s)={vdd}
 .ic v(xdut.xreg_a0.s_n)=0 v(xdut.xreg_a1.s_n)=0 v(xdut.xreg_a2.s_n)=0 v(xdut.xreg_a3.s_n)=0
+.ic v(xdut.xreg_c0.s)={vdd} v(xdut.xreg_c1.s)={vdd} v(xdut.xreg_c2.s)={vdd} v(xdut.xreg_c3.s)={vdd}
 .ic v(xdut.xreg_d0.s)={vdd} v(xdut.xreg_d1.s)={vdd} v(xdut.xreg_d2.s)={vdd} v(xdut.xreg_d3.s)={vdd}
 .ic v(xdut.xreg_d4.s)={vdd} v(xdut.xreg_d5.s)={vdd} v(xdut.xreg_d6.s)={vdd} v(xdut.xreg_d7.s)={vdd}
 .ic v(xdut.xreg_d8.s)={vdd} v(xdut.xreg_d9.s)={vdd} v(xdut.xreg_d10.s)={vdd} v(xdut.xreg_d11.s)={vdd}
@@ -123,7 +143,7 @@ xl_d15 d15 vdd 0 data_load
 .tran 100p 225n 0 20p
 
 .control
-save v(vdd) v(clk) v(din0) v(rden) v(wren) v(start) v(a0) v(a1) v(a2) v(a3) i(vtim)
+save v(vdd) v(clk) v(din0) v(rden) v(wren) v(start) v(a0) v(a1) v(a2) v(a3) v(c0) v(c1) v(c2) v(c3) i(vtim)
 + v(xdut.ckp) v(xdut.addr0_eff) v(xdec.row0) v(xdec.row3) v(xdec.row5) v(xdec.row10) v(xdec.row12) v(xdec.row15)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(wl0) v(wl1) v(wl2) v(wl3) v(wl5) v(wl6) v(wl7) v(wl8) v(wl10) v(wl11) v(wl13) v(wl14) v(wl15)
@@ -230,6 +250,18 @@ while i < 4
   let i = i + 1
 end
 
+* registered code at the delay line ahead of START, every read, both directions
+let code_lead = 1
+foreach k 3 5 6 8 16 17 18 19 20 21
+  let tk = 4n + 10n*$k
+  meas tran start_on_$k when v(start)=$&half rise=1 td=$&tk
+  foreach b 0 1 2 3
+    meas tran cmove$b$k when v(c$b)=$&half cross=1 td=$&tk
+    let s = start_on_$k - cmove$b$k
+    let code_lead = (code_lead + s - abs(code_lead - s))/2
+  end
+end
+
 * hold: inputs after the master has closed
 meas tran ckp_rise_3 when v(xdut.ckp)=$&half rise=1 td=34n
 meas tran din0_move_3 when v(din0)=$&half cross=1 td=34n
@@ -284,6 +316,7 @@ let clk_wren_ns = wren_worst*1e9
 let clk_a_ns = a_worst*1e9
 let row_margin_ps = row_margin*1e12
 let select_lead_ps = select_lead*1e12
+let code_lead_ps = code_lead*1e12
 let glitch_mv = glitch*1e3
 let handover_mv = handover*1e3
 let idd_ua = idd_avg*1e6
@@ -293,6 +326,7 @@ echo "clk_wren_ns = $&clk_wren_ns"
 echo "clk_a_ns = $&clk_a_ns"
 echo "row_margin_ps = $&row_margin_ps"
 echo "select_lead_ps = $&select_lead_ps"
+echo "code_lead_ps = $&code_lead_ps"
 echo "hold_din_ps = $&hold_din_ps"
 echo "hold_cal_ps = $&hold_cal_ps"
 echo "glitch_mv = $&glitch_mv"

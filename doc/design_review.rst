@@ -60,7 +60,7 @@ pending list (``signoff/pending``).
      - No bench reached either end of the search, so a margin step that wraps past 15 would pass.
      - blocks the planted-fault check
      - The logic bench sweeps the model's replica threshold over all 17 cases; a confirming read at 15 raises CALFAIL.
-     - logic bench (``tests/glert_ctrl_tb.sv``, 17 cases, a reset in the middle of each search, 875 checks); the
+     - logic bench (``tests/glert_ctrl_tb.sv``, 17 cases, a reset in the middle of each search, 1,199 checks); the
        planted fault ``fault_logic`` (confirming branch dropped, code wraps to 0) gives 7 failures.
    * - R9
      - Accesses before READY had no mechanism to drop them, so a write landed during calibration.
@@ -306,7 +306,7 @@ row says otherwise.
        columns are extracted, and the full 17 fF estimate with ``--schematic`` for the schematic columns (supply
        bench). The drift, model and delay benches carry the columns' extracted wire, and benches/drift.py checks it
        against the extraction within 3%.
-     - macro bench on the extracted columns (426.6 uA at tt), supply bench on the schematic columns (285.1 uA at tt).
+     - macro bench on the extracted columns (428.3 uA at tt), supply bench on the schematic columns (291.0 uA at tt).
    * - E7
      - START had no wire load and the drift bench drove it with a stronger gate than the timing block's.
      - costs margin
@@ -361,16 +361,14 @@ row says otherwise.
        complement left the select path and its copy, and the predecoder, row gate, registers, clock driver and
        START driver were sized for speed. START rises 0.660 ns after CLK at ss, 1.62 V, -40 C (failure note
        "Timing: enables timed by a copy of the row select", version 5).
-     - row ``code15_margin`` on the drift bench at five corners: 248.8 ps (ss) to 1478.9 ps (ff) before CLK falls.
+     - row ``code15_margin`` on the drift bench at five corners: 247.4 ps (ss) to 1477.8 ps (ff) before CLK falls.
    * - E15
      - The sense latch reads a marginal 0 more easily when it held 0 before. A search trial right after a passing
        trial passed at ff with its strobe 43 ps before the replica crossing, and the macro calibrated one code low
        (strobe lag 89.1 ps at ff, against 150 ps).
      - blocks a specification row
-     - Every trial first reads at code 0, which leaves the replica latch at 1, and sets its own code at the next
-       edge (failure note "Replica latch history moves the calibration at ff"). READY rises at the same edge. The
-       first trial (code 7) has no code 0 read before it and can pass early only when the first passing code is 8,
-       which no corner reaches; it was left as it is.
+     - Every trial first reads at code 0, which leaves the replica latch at 1 (failure note "Replica latch history
+       moves the calibration at ff"). With the code registered (E17) the first trial has its code 0 read too.
      - macro bench at five corners, row ``strobe_lag``: 224.7 ps at ff (code 3) against 89.1 ps (code 2) before; logic bench (0 failures of 875 checks).
    * - E16
      - With START 0.40 ns after CLK at sf (E14), a trial's code, set at the edge that starts its read, reached the
@@ -383,6 +381,12 @@ row says otherwise.
        code decode slower than START").
      - model bench at sf: code 3 on both sides, lag 295.0 ps on the transistors; drift bench at five corners with
        the code switched with START (figures in the failure note "Strobe drift of the delay line").
+   * - E17
+     - Routed CODE came after START, so trials read a late code and calibration ended one code low (lag 110 ps at
+       ff, 1.98 V, -40 C).
+     - blocks a specification row
+     - CODE registered in the timing block (failure note "Calibration: trial code after START").
+     - lag bench; row ``code_lead``; flow bench.
 
 The shorter select path of E14 was read by one reviewer who had no part in it, from the specification, the
 architecture and a description of the change, with the block benches' decks at twelve supply and temperature
@@ -410,4 +414,26 @@ points. Its two findings cost margin and block nothing.
      - costs margin
      - None. The lead stays positive at every point run. Mismatch over the six stages of the copy was estimated,
        not simulated, to be well below it.
-     - timing bench at five corners (row ``select_order``); the review's run at twelve points (not in CI).
+     - timing bench at five corners (row ``select_order``) and at the four supply and temperature extremes of each
+       (60.3 ps at ff, 1.98 V, -40 C, not in CI); the review's run at twelve points (not in CI).
+
+The code register of E17 was read by one reviewer who had no part in it, from the specification, the architecture
+and a description of the change, working the search edge by edge. Its findings on the documents were taken into the
+datasheet. One finding costs margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S7
+     - The four code registers are clocked at every edge after calibration, when the code no longer changes, and
+       add to the supply current.
+     - costs margin
+     - None. They draw 3.8 uA at tt (timing bench, 105.3 against 101.5 uA); gating the clock after READY is part of
+       the unbuilt clock gating (E11).
+     - timing bench at five corners; supply bench at tt (row ``supply_schematic``).

@@ -29,7 +29,7 @@ export CORE_UTILIZATION = 25
 export PLACE_DENSITY = 0.55
 
 # ports and clock tree
-# The resizer's own pick for port buffers is a delay cell, 0.7 ns at ss on rep. The tree has 17 sinks,
+# The resizer's own pick for port buffers is a delay cell, 0.7 ns at ss on rep. The tree has 18 sinks,
 # which a small clock buffer drives, and the clock is most of the controller's power.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4

@@ -5,8 +5,8 @@ set_timing_derate -early -cell_delay -net_delay 0.95
 set_timing_derate -late -cell_delay -net_delay 1.05
 
 # drivers and loads
-# rep comes from the replica's DOUT driver, about an inv_2. Every output drives a gate input in the timing
-# block or the delay line over some 100 um of wire, and READY and CALFAIL also leave the macro like DOUT.
+# rep comes from the replica's DOUT driver, about an inv_2. Every output drives a gate or a register's
+# pass gates in the timing block over some 100 um of wire, and READY and CALFAIL also leave the macro like DOUT.
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports rep]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports rst_n]
 set_load 0.01 [all_outputs]
@@ -34,8 +34,9 @@ set_output_delay -clock clk -max 1.0 [get_ports {cal ready calfail}]
 set_output_delay -clock clk -min -0.1 [get_ports {cal ready calfail}]
 
 # code
-# The delay line's tap selects are static and must settle while START is low, before the rising edge of
-# the read that uses the code, behind an inverter and a NOR2 of predecode. A code is set one cycle before
-# its read, so a change right after the edge is safe.
+# The timing block registers CODE at every rising edge, so a code set at one edge is read at the next.
+# 1 ns ahead of the edge is a generous budget for the register's setup and the wire. The master closes
+# shortly after the edge, so CODE must not change until 0.2 ns after it, where the timing bench checks the
+# register's hold.
 set_output_delay -clock clk -max 1.0 [get_ports {code[*]}]
-set_output_delay -clock clk -min 0.0 [get_ports {code[*]}]
+set_output_delay -clock clk -min -0.2 [get_ports {code[*]}]

@@ -16,6 +16,30 @@ report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 puts "constraints_complete [check_setup -verbose -unconstrained_endpoints -no_clock -multiple_clock -loops -generated_clocks]"
 
+# code
+# The worst path to each port is taken for a rising and a falling CODE, so that the latest and earliest
+# arrival do not rest on equal required times. Arrivals count from the edge at clk, tree included.
+set code [get_ports {code[*]}]
+report_checks -to $code -path_delay max -format full_clock_expanded -fields {slew cap fanout} -digits 4
+report_checks -to $code -path_delay min -format full_clock_expanded -fields {slew cap fanout} -digits 4
+foreach delay {max min} {
+    set slacks {}
+    set arrivals {}
+    foreach port $code {
+        foreach edge {-rise_to -fall_to} {
+            set paths [find_timing_paths $edge $port -path_delay $delay]
+            if {[llength $paths] != 1} {
+                error "[get_full_name $port] $edge: [llength $paths] $delay paths"
+            }
+            set path [lindex $paths 0]
+            lappend slacks [get_property $path slack]
+            lappend arrivals [get_property [lindex [get_property $path points] end] arrival]
+        }
+    }
+    puts "code_slack $delay [format %.4f [tcl::mathfunc::min {*}$slacks]]"
+    puts "clk_to_code $delay [format %.4f [tcl::mathfunc::$delay {*}$arrivals]]"
+}
+
 # power
 # Every input but the clock toggles 0.1 times a cycle at 50% duty, which is OpenSTA's own default stated
 # here, and the registers pass on what their inputs give them.

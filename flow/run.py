@@ -15,6 +15,9 @@ REPORT_TCL = FLOW_DIR / "report.tcl"
 
 TIMED = ("slow", "fast", "slow_cold", "fast_hot")
 
+SLACKS = ("setup_slack_ns", "hold_slack_ns", "code_setup_slack_ns", "code_hold_slack_ns")
+CODE_PATH = ("code_setup_slack_ns", "code_hold_slack_ns", "clk_to_code_max_ns", "clk_to_code_min_ns")
+
 # physical-only instances, left out of the cell count
 PHYSICAL_TYPES = {"CORE_WELLTAP", "CORE_SPACER", "CORE_ANTENNACELL"}
 
@@ -43,6 +46,10 @@ def parse_corner(text):
     figures = {
         "setup_slack_ns": one_number(text, r"^worst slack max (\S+)\s*$", "setup slack"),
         "hold_slack_ns": one_number(text, r"^worst slack min (\S+)\s*$", "hold slack"),
+        "code_setup_slack_ns": one_number(text, r"^code_slack max (\S+)\s*$", "code setup slack"),
+        "code_hold_slack_ns": one_number(text, r"^code_slack min (\S+)\s*$", "code hold slack"),
+        "clk_to_code_max_ns": one_number(text, r"^clk_to_code max (\S+)\s*$", "latest CLK to CODE"),
+        "clk_to_code_min_ns": one_number(text, r"^clk_to_code min (\S+)\s*$", "earliest CLK to CODE"),
         "power_uw": 1e6 * one_number(text, r"^Total(?:\s+\S+){3}\s+(\S+)\s+100\.0%\s*$", "total power"),
         "cell_area_um2": one_number(text, r"^Design area (\S+) um\^2", "design area"),
         "area_um2": one_number(text, r"^core_area_um2 (\S+)\s*$", "core area"),
@@ -56,8 +63,8 @@ def parse_corner(text):
 
 
 def worse(*corners):
-    """The lowest setup and hold slack of the corners."""
-    return {name: min(corner[name] for corner in corners) for name in ("setup_slack_ns", "hold_slack_ns")}
+    """The lowest slacks of the corners."""
+    return {name: min(corner[name] for corner in corners) for name in SLACKS}
 
 
 def route_violations(route_log, drc_report):
@@ -166,6 +173,9 @@ def main():
     for corner in TIMED:
         figures[f"setup_slack_ns_{corner}"] = corners[corner]["setup_slack_ns"]
         figures[f"hold_slack_ns_{corner}"] = corners[corner]["hold_slack_ns"]
+    for corner in TIMED + ("typical",):
+        for name in CODE_PATH:
+            figures[f"{name}_{corner}"] = corners[corner][name]
     figures["violations"] = routing + antenna + drc
     figures["route_drc_violations"] = routing
     figures["antenna_violations"] = antenna

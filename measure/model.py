@@ -14,8 +14,9 @@ LAST = CODES - 1
 SEARCH_BITS = 4
 CAL_READS = 8
 
-# reads 1, 3, 5 and 7 of the deck are the ones whose REP the controller samples; the others repeat a code
-TRIAL_READS = (1, 3, 5, 7)
+# The controller samples REP after reads 2, 4, 6 and 8 of the deck. Each trial follows a read at code 0, which
+# leaves the replica's latch at 1.
+TRIAL_READS = (2, 4, 6, 8)
 
 
 def _finite(value, what):
@@ -222,7 +223,8 @@ def parse_model(text):
 
 @dataclass(frozen=True)
 class Read:
-    """One calibration read of the transistor deck: clock edge, START, replica crossing and STROBE (s), code, REP level (V)."""
+    """One calibration read of the transistor deck: clock edge, START, replica crossing and STROBE (s), the delay line's
+    registered code, REP level (V)."""
 
     index: int
     edge: float
@@ -311,6 +313,9 @@ def transistor_trials(run, latch_lag, vdd):
     latch_lag = _finite(latch_lag, "the latch lag")
     trials = []
     for index in TRIAL_READS:
+        before = run.reads[index - 2]
+        if before.code != 0:
+            raise ValueError(f"read {before.index} is at code {before.code}, not at code 0 ahead of trial read {index}")
         read = run.reads[index - 1]
         margin = (read.strobe - read.start) - (read.crossing - read.start) - latch_lag
         trials.append(Trial(read.code, margin * 1e12, _level(read.rep, vdd, f"REP after read {index}") == 0))

@@ -36,11 +36,11 @@ module access_tb;
 
     always #5 clk = ~clk;
 
-    // the search's trials are the first, third, fifth and seventh CAL reads; the reads between them are at code 0
+    // the search's trials are the second, fourth, sixth and eighth CAL reads, each after a read at code 0
     int cal_reads = 0;
     always @(model.trial_done) begin
         cal_reads++;
-        if (cal_reads % 2 == 1 && cal_reads <= 7)
+        if (cal_reads % 2 == 0 && cal_reads <= 8)
             $display("trial %0d %.1f", model.launch_code, model.replica_margin * 1e12);
     end
 

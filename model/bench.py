@@ -172,8 +172,8 @@ def main():
         "crossing_ns": model.crossing * 1e9,
         "crossing_transistor_ns": crossing * 1e9,
         "lag_ps": model.lag * 1e12,
-        # the strobe of the access read, because the last calibration read is the first at the kept code and the
-        # first read after a code change strobes late
+        # the strobe of the access read, because the search reads the kept code only when a trial happens to
+        # be at it
         "lag_transistor_ps": (transistor.strobe_after_start - crossing) * 1e12,
         "column_lag_ps": model.column_lag * 1e12,
         "column_lag_transistor_ps": transistor.column_lag * 1e12,

@@ -34,7 +34,8 @@ PATH_FIGURES = ("clk_to_rden", "clk_to_start", "rden_to_rwl", "rwl_edge", "clk_t
                 "clk_to_select_down", "clk_to_rwl_down", "select_to_rwl_up", "select_to_rwl_down")
 TOLERANCE = 0.15
 ROWS = 16
-REGISTERS = ["rd", "wr"] + [f"a{index}" for index in range(4)] + [f"d{index}" for index in range(16)]
+REGISTERS = (["rd", "wr"] + [f"a{index}" for index in range(4)] + [f"c{index}" for index in range(4)]
+             + [f"d{index}" for index in range(16)])
 
 
 def label(vdd, temp):
@@ -71,7 +72,7 @@ def latch_ic(instances, separator):
 
 
 def register_ic(instance="xtiming"):
-    """Registers hold no access and address 0."""
+    """Registers hold no access, address 0 and code 0."""
     return ([f".ic v({instance}.xreg_{name}.s)={{vdd}}" for name in REGISTERS]
             + [f".ic v({instance}.xreg_a{index}.s_n)=0" for index in range(4)])
 

@@ -251,6 +251,8 @@ module glert_macro_model #(
     end
 
     // input registers with the READY gate and the CAL override
+    // The macro registers CODE at every edge as well, so a read strobes at the code that the controller held
+    // before the read's own edge, not at the one that it sets there.
     always @(posedge CLK) begin
         address <= cal ? 4'd15 : ADDR;
         if (cal || (READY && CE && !WE)) begin
@@ -258,6 +260,7 @@ module glert_macro_model #(
             launch_cal    <= cal;
             launch_row    <= cal ? 4'd15 : ADDR;
             launch_change <= (cal ? 4'd15 : ADDR) !== address;
+            launch_code   <= code;
             launch_time   <= $realtime * 1e-9;
         end else if (READY && CE) begin
             array[ADDR] <= DIN;
@@ -270,8 +273,6 @@ module glert_macro_model #(
         logic [15:0] value;
         logic        replica_reads_one;
 
-        // the delay line takes the code that the controller set at this edge, well before START
-        launch_code = code;
         start = parameter_at(CLK_TO_START);
         wordline = launch_change ? wordline_after_change() : wordline_at();
         strobe = start + strobe_at(launch_code);

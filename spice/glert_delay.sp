@@ -65,8 +65,8 @@ xstop14 low1 high3 run14 vdd vss glert_delay_nand2 wn=0.84 wp=1.68
 xstop15 low2 high3 run15 vdd vss glert_delay_nand2 wn=0.84 wp=1.68
 
 * code predecode
-* The controller sets a trial's code at the edge that starts its read, so the code can arrive only about
-* 50 ps before START; the code lines are driven hard enough to settle before tap 0 fires, 0.3 ns after START.
+* The code registers switch the code at the edge that starts a read, 130 ps ahead of START at ff; the code
+* lines are driven hard enough to settle before tap 0 fires even with a 50 ps lead.
 xinvcode0 code0 code0_n vdd vss glert_delay_inv wn=1.0 wp=2.0 $ two code gates
 xinvcode1 code1 code1_n vdd vss glert_delay_inv wn=1.0 wp=2.0 $ two code gates
 xinvcode2 code2 code2_n vdd vss glert_delay_inv wn=1.0 wp=2.0 $ two code gates

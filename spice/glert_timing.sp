@@ -1,10 +1,10 @@
-.subckt glert_timing clk ce we cal ready addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 a0 a1 a2 a3 a0_n a1_n a2_n a3_n rden wren start d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd vss
+.subckt glert_timing clk ce we cal ready addr0 addr1 addr2 addr3 code0 code1 code2 code3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 a0 a1 a2 a3 a0_n a1_n a2_n a3_n c0 c1 c2 c3 rden wren start d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd vss
 
 * clock buffer
 * ckn comes from the pin in one stage and ckp in two light ones, so both reach the registers early.
-xclk_n clk ckn vdd vss glert_timing_inv wn=3.0 wp=6.0 $ 22 registers
+xclk_n clk ckn vdd vss glert_timing_inv wn=3.5 wp=7.0 $ 26 registers
 xclk_p1 clk ckp_n vdd vss glert_timing_inv wn=2.0 wp=4.0 $ ckp driver input
-xclk_p2 ckp_n ckp vdd vss glert_timing_inv wn=5.0 wp=12.0 $ 23 registers, four complement slaves and the phase gates
+xclk_p2 ckp_n ckp vdd vss glert_timing_inv wn=6.0 wp=14.0 $ 27 registers, four complement slaves and the phase gates
 cw_ckp ckp vss 12f
 cw_ckn ckn vss 12f
 
@@ -40,6 +40,15 @@ xreg_a2 addr2_eff a2 a2_n ckp ckn vdd vss glert_timing_address_register wn=1.5 w
 xaddr3 addr3 addr3_n vdd vss glert_timing_inv wn=0.42 wp=0.84 $ one gate input
 xaddr3_cal addr3_n cal_n addr3_eff vdd vss glert_timing_nand2 wn=0.84 wp=0.84 $ one register input
 xreg_a3 addr3_eff a3 a3_n ckp ckn vdd vss glert_timing_address_register wn=1.5 wp=4.2 wm=1.26 wt=1.26 $ two predecoder inputs and 8.6 fF a rail; wide slaves for the deselect path
+
+* delay code
+* The code is registered like the address, so a code that the controller sets at one edge is read at the
+* next and reaches the delay line well before START, however late the controller's clock tree and output
+* stage are.
+xreg_c0 code0 c0 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ code inverter, two code gates and 10 fF
+xreg_c1 code1 c1 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ code inverter, two code gates and 10 fF
+xreg_c2 code2 c2 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ code inverter, two code gates and 10 fF
+xreg_c3 code3 c3 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ code inverter, two code gates and 10 fF
 
 * write data
 xreg_d0 din0 d0 ckp ckn vdd vss glert_timing_dff wn=0.84 wp=1.68 $ write driver and 17 fF

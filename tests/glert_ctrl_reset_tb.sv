@@ -38,11 +38,11 @@ module glert_ctrl_reset_tb;
         check_outputs();
         repeat (3) @(negedge clk) check_outputs();
 
-        // release 0.2 ns after a rising edge; rep stays unknown for the ignored first read
+        // Release 0.2 ns after a rising edge. rep stays unknown over the three edges that follow, because the
+        // controller first samples it at the fourth.
         @(posedge clk);
         #0.2 rst_n = 1'b1;
-        @(negedge clk) check_outputs();
-        @(negedge clk) check_outputs();
+        repeat (4) @(negedge clk) check_outputs();
         rep = 1'b1;
         repeat (16) @(negedge clk) check_outputs();
 

@@ -3,7 +3,7 @@
 module glert_ctrl_tb;
 
     localparam int NEVER = 16;
-    localparam int LAST_EDGE = 14;
+    localparam int LAST_EDGE = 15;
 
     logic        clk = 1'b0;
     logic        ce = 1'b0;
@@ -23,6 +23,7 @@ module glert_ctrl_tb;
     // what the array must hold, and the case under test (-1: the replica as the model has it)
     logic [15:0] image [16];
     int          first_pass = -1;
+    int          search_pass = NEVER;
     bit          traffic = 1'b0;
     int          traffic_phase = 0;
     int          seed = 1;
@@ -80,6 +81,23 @@ module glert_ctrl_tb;
         return strobe(pass) - step / 2.0 - replica_decision();
     endfunction
 
+    // The code of the n-th CAL read of a search. The macro registers CODE at the read's edge, so every trial is
+    // read one edge after the controller sets it, and each follows a read at code 0. -1 where no read is due.
+    function automatic int read_code(int pass, int read);
+        int failing;
+        int trial;
+
+        failing = 0;
+        for (int bit_index = 3; bit_index >= 0; bit_index--) begin
+            trial = failing | ((1 << bit_index) - 1);
+            if (read == 2 * (4 - bit_index)) return trial;
+            if (trial < pass) failing |= 1 << bit_index;
+        end
+        if (read % 2 == 1 && read <= 9) return 0;
+        if (failing == 15 && (read == 10 || read == 11)) return 15;
+        return -1;
+    endfunction
+
     function automatic int unshifted_first_pass();
         for (int trial = 0; trial < 16; trial++)
             if (strobe(trial) >= replica_decision()) return trial;
@@ -106,7 +124,13 @@ module glert_ctrl_tb;
                 check(model.launch_cal === 1'b1 && model.launch_row === 4'd15,
                       $sformatf("%s: read of row %0d launched before READY without CAL", case_name(first_pass),
                                 model.launch_row));
-                if (model.launch_cal === 1'b1) cal_launches++;
+                if (model.launch_cal === 1'b1) begin
+                    cal_launches++;
+                    check(model.launch_code === 4'(read_code(search_pass, cal_launches))
+                          && read_code(search_pass, cal_launches) >= 0,
+                          $sformatf("%s: CAL read %0d at code %0d, expected %0d", case_name(first_pass), cal_launches,
+                                    model.launch_code, read_code(search_pass, cal_launches)));
+                end
                 if (model.launch_cal === 1'b1 && first_pass >= 0) begin
                     margin = model.replica_margin;
                     least = (strobe(1) - strobe(0)) / 4.0;
@@ -165,14 +189,16 @@ module glert_ctrl_tb;
         first_pass = pass;
         model.replica_shift = (pass >= 0) ? shift_for(pass) : 0.0;
         if (pass < 0) pass = unshifted_first_pass();
+        search_pass = pass;
         expected_code = (pass >= 15) ? 15 : pass + 1;
-        expected_edge = (pass >= 15) ? 11 : 9;
+        expected_edge = (pass >= 15) ? 12 : 10;
         accepted_row = 4'(pass + 3);
         accepted_word = 16'h1b2d ^ 16'(pass);
 
         traffic = 1'b1;
         traffic_phase = pass;
         reset(name);
+        cal_launches = 0;
         repeat (abort_edge) @(posedge clk);
         reset($sformatf("%s, search reset 3 ns after edge %0d", name, abort_edge + 1));
 
@@ -261,9 +287,9 @@ module glert_ctrl_tb;
             model.array[row] = image[row];
         end
 
-        // first pass at each code, and never; each search is first cut short by a reset between edges 2 and 10
+        // first pass at each code, and never; each search is first cut short by a reset between edges 2 and 11
         for (int pass = 0; pass <= NEVER; pass++)
-            calibrate(pass, (pass < 15) ? 1 + pass % 7 : pass - 7);
+            calibrate(pass, (pass < 15) ? 1 + pass % 8 : pass - 6);
 
         // the replica as the model computes it, then a write and read-back of every row
         calibrate(-1, 4);

@@ -2,11 +2,11 @@ import pytest
 
 from logic import CASES, BenchError, parse_controller, parse_reset
 
-FINISH = "tests/glert_ctrl_reset_tb.sv:55: $finish called at 220000 (1ps)"
+FINISH = "tests/glert_ctrl_reset_tb.sv:55: $finish called at 240000 (1ps)"
 
 
 def bench_output(failed=(), checks=857, failures=None, cases=CASES):
-    lines = [f"case first pass at code {index}: code {min(index + 1, 15)}, READY at edge 9, CALFAIL 0"
+    lines = [f"case first pass at code {index}: code {min(index + 1, 15)}, READY at edge 10, CALFAIL 0"
              for index in range(cases)]
     lines += [f"FAIL at {101.5 + index:.1f} ns: {what}" for index, what in enumerate(failed)]
     lines.append(f"checks = {checks}")
@@ -19,12 +19,12 @@ def test_clean_bench():
 
 
 def test_failures_are_counted():
-    assert parse_controller(bench_output(failed=["code 0, expected 15", "READY at edge 9, expected 11"])) == (2, 857)
+    assert parse_controller(bench_output(failed=["code 0, expected 15", "READY at edge 10, expected 12"])) == (2, 857)
 
 
 def test_unknown_code_is_a_failure_not_a_crash():
     text = bench_output(failed=["first pass at code 3: code x, expected 4"])
-    text = text.replace("code 3: code 4, READY at edge 9, CALFAIL 0", "code 3: code x, READY at edge 9, CALFAIL x")
+    text = text.replace("code 3: code 4, READY at edge 10, CALFAIL 0", "code 3: code x, READY at edge 10, CALFAIL x")
     assert parse_controller(text) == (1, 857)
 
 

@@ -174,23 +174,49 @@ def test_parse_model_fails_on_empty_or_repeated():
         parse_model(text + "code = 4\n")
 
 
+READ_LINES = (CASES / "model_read_known.txt").read_text()
+
+
 def test_parse_read():
-    run = parse_read((CASES / "model_read_tt.txt").read_text(), 1.8)
+    run = parse_read(READ_LINES, 1.8)
     assert run.ready and not run.calfail
     assert run.code == 3
-    assert run.access == pytest.approx(116.681e-9 - 115.003e-9)
-    assert run.column_lag == pytest.approx(116.226e-9 - 116.147e-9)
-    assert run.strobe_after_start == pytest.approx(116.226e-9 - 115.386e-9)
-    assert [read.code for read in run.reads] == [7, 3, 3, 1, 1, 2, 2, 3]
-    # read 7: start 95.3953 ns, crossing 95.9981 ns
-    assert crossing_after_start(run) == pytest.approx(0.6028e-9, abs=1e-12)
+    assert run.access == pytest.approx(126.681e-9 - 125.003e-9)
+    assert run.column_lag == pytest.approx(126.226e-9 - 126.147e-9)
+    assert run.strobe_after_start == pytest.approx(126.226e-9 - 125.386e-9)
+    assert [read.code for read in run.reads] == [0, 7, 0, 3, 0, 1, 0, 2]
+    # read 8: start 105.395 ns, crossing 105.998 ns
+    assert crossing_after_start(run) == pytest.approx(0.603e-9, abs=1e-12)
     found = transistor_trials(run, 60.69 * PS, 1.8)
     assert [trial.code for trial in found] == [7, 3, 1, 2]
     assert [trial.reads_zero for trial in found] == [True, True, False, True]
-    # trial 4: strobe 96.0628 ns against the crossing at 95.9981 ns and a 60.69 ps lag
-    assert found[3].margin_ps == pytest.approx(64.7 - 60.69, abs=0.05)
+    # trial 3: strobe 85.8349 ns, 167.2 ps ahead of the crossing at 86.0021 ns
+    assert found[2].margin_ps == pytest.approx(-167.2 - 60.69, abs=0.05)
+    # trial 4: strobe 106.063 ns against the crossing at 105.998 ns and a 60.69 ps lag
+    assert found[3].margin_ps == pytest.approx(65.0 - 60.69, abs=0.05)
     assert search(found) == run.code
     assert nearest_trial(found) is found[3]
+
+
+def test_parse_recorded_read():
+    # the model bench's transistor read path at tt: trials at 7, 3, 1 and 2 keep code 3
+    run = parse_read((CASES / "model_read_tt.txt").read_text(), 1.8)
+    assert run.ready and not run.calfail and run.code == 3
+    found = transistor_trials(run, 60.69 * PS, 1.8)
+    assert [(trial.code, trial.reads_zero) for trial in found] == [(7, True), (3, True), (1, False), (2, True)]
+    assert search(found) == run.code
+    assert run.access == pytest.approx(126.747e-9 - 125.004e-9)
+
+
+def test_trials_need_a_code_0_read_ahead():
+    # the recorded deck of a search that read each trial at the edge that set it
+    run = parse_read((CASES / "model_read_edge_set.txt").read_text(), 1.8)
+    with pytest.raises(ValueError):
+        transistor_trials(run, 60.69 * PS, 1.8)
+    # one read at code 1 where the search reads code 0
+    text = READ_LINES.replace("7.57498E-08 0.0003", "7.57498E-08 1.8")
+    with pytest.raises(ValueError):
+        transistor_trials(parse_read(text, 1.8), 60.69 * PS, 1.8)
 
 
 @pytest.mark.parametrize("case", ["model_read_missing.txt", "model_read_midrail.txt"])
@@ -200,18 +226,18 @@ def test_parse_read_fails_on_bad_input(case):
 
 
 def test_parse_read_fails_without_a_falling_dout():
-    text = (CASES / "model_read_tt.txt").read_text()
+    text = READ_LINES
     with pytest.raises(ValueError):
-        parse_read(text.replace("access 1.15003E-07 1.16681E-07 1.8", "access 1.15003E-07 1.16681E-07 0.0001"), 1.8)
+        parse_read(text.replace("access 1.25003E-07 1.26681E-07 1.8", "access 1.25003E-07 1.26681E-07 0.0001"), 1.8)
     with pytest.raises(ValueError):
-        parse_read(text.replace("access 1.15003E-07 1.16681E-07", "access 1.15003E-07 nan"), 1.8)
+        parse_read(text.replace("access 1.25003E-07 1.26681E-07", "access 1.25003E-07 nan"), 1.8)
     with pytest.raises(ValueError):
-        parse_read(text.replace("access 1.15003E-07 1.16681E-07", "access 1.15003E-07 1.16001E-07"), 1.8)
+        parse_read(text.replace("access 1.25003E-07 1.26681E-07", "access 1.25003E-07 1.26001E-07"), 1.8)
     # START after the strobe, or a line without START
     with pytest.raises(ValueError):
-        parse_read(text.replace("1.16226E-07 1.15386E-07", "1.16226E-07 1.16386E-07"), 1.8)
+        parse_read(text.replace("1.26226E-07 1.25386E-07", "1.26226E-07 1.26386E-07"), 1.8)
     with pytest.raises(ValueError):
-        parse_read(text.replace("1.16226E-07 1.15386E-07", "1.16226E-07"), 1.8)
+        parse_read(text.replace("1.26226E-07 1.25386E-07", "1.26226E-07"), 1.8)
     with pytest.raises(ValueError):
         parse_read("", 1.8)
 

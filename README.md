@@ -9,23 +9,24 @@ replica column whose selected cell holds 0 and whose other cells hold 1, searche
 successive approximation, adds one step of margin and raises READY.
 
 ```
- CLK CE WE ADDR[3:0] DIN[15:0]        RST_N   READY CALFAIL
-   |  |  |     |        |               |        ^     ^
- +-v--v--v-----v--------v---+      +----v--------+-----+-+
- | glert_timing             |<-CAL-| glert_ctrl (SV,     |
- | registers, clock, phases |<-RDY-| d_cosim, Verilator) |<-REP-+
- +--+-------+------+-----+--+      +---------+-----------+      |
-  A, A_N RDEN,WREN START  D[15:0]            | CODE[3:0]        |
-    |       |      |      |                  v                  |
- +--v-------v--+   |   +--v-------------------------------+     |
- |glert_decoder|   +-->| glert_delay (IBIAS)  -> STROBE   |     |
- +--+-------+--+       +---------------+------------------+     |
-    |       | DWL, DRWL (dummy rows: WDONE, KEEP_N)             |
-    | WL, RWL, RWLB [15:0]             | STROBE                 |
-    v                                  v                        |
- +--------------------------------------------------------+    |
+ CLK CE WE ADDR[3:0] DIN[15:0]         RST_N   READY CALFAIL
+   |  |  |     |        |                |        ^     ^
+ +-v--v--v-----v--------v---+       +----v--------+-----+-+
+ | glert_timing             |<-CAL--| glert_ctrl (SV,     |
+ | registers, clock, phases |<-RDY--| d_cosim, Verilator) |<-REP-+
+ | code register            |<-CODE-|                     |      |
+ +--+-------+------+-----+--+       +---------------------+      |
+  A, A_N RDEN,WREN START  D[15:0], C[3:0]                        |
+    |       |      |      |                                      |
+ +--v-------v--+   |   +--v-------------------------------+      |
+ |glert_decoder|   +-->| glert_delay (IBIAS)  -> STROBE   |      |
+ +--+-------+--+       +---------------+------------------+      |
+    |       | DWL, DRWL (dummy rows: WDONE, KEEP_N)              |
+    | WL, RWL, RWLB [15:0]             | STROBE                  |
+    v                                  v                         |
+ +--------------------------------------------------------+      |
  | 16 x glert_column (16 cells, keeper, sense, write drv) |-> DOUT[15:0]
- |  1 x glert_replica (16 tied cells, keeper, sense)      |----+
+ |  1 x glert_replica (16 tied cells, keeper, sense)      |------+
  +--------------------------------------------------------+
 ```
 
@@ -41,24 +42,26 @@ runs of the benches named on this revision, and CI repeats every row at its corn
 |---|---|---|---|
 | Bits read wrong, checkerboard and inverse, tt, ss, ff, sf, fs | 0 | 0 at each | macro bench |
 | Bits read wrong at 1.4 V, tt (stretch) | 0 | 0 | macro bench |
-| Calibrated strobe after the replica crossing, read right after an all-bits address change | 150 to 800 ps | 283 (tt), 422 (ss), 225 (ff), 289 (sf), 414 ps (fs) | macro bench |
-| The same strobe after data column 0's crossing | 150 to 800 ps | 326 (tt), 464 (ss), 263 (ff), 315 (sf), 485 ps (fs) | macro bench |
-| Lag after drift over supply and temperature | 150 to 800 ps | 78.6 (fs) to 698.6 ps (ss), open | drift bench |
-| Supply current, alternating writes and reads at 100 MHz, tt | at most 300 uA on the schematic | 285.1 uA (schematic column and replica), 426.6 uA (extracted columns), controller 81 uA beside them | supply bench; macro bench |
-| Read access, ss, 1.62 V | at most 5.0 ns (stretch 3.5) | 2.45 ns at -40 C, 2.53 ns at 85 C | read bench |
+| Calibrated strobe after the replica crossing, read right after an all-bits address change | 150 to 800 ps | 279 (tt), 430 (ss), 215 (ff), 297 (sf), 415 ps (fs) | macro bench |
+| The same strobe after data column 0's crossing | 150 to 800 ps | 322 (tt), 473 (ss), 252 (ff), 324 (sf), 485 ps (fs) | macro bench |
+| The same strobe at ff, 1.98 V, -40 C, after the replica's crossing and after the slowest data column's, each read right after an all-bits address change | 150 to 800 ps | 238.4 ps and 238.4 ps, code 3, 0 bits wrong | lag bench |
+| Lag after drift over supply and temperature | 150 to 800 ps | 78.6 (fs) to 698.3 ps (ss), open | drift bench |
+| Supply current, alternating writes and reads at 100 MHz, tt | at most 300 uA on the schematic | 291.0 uA (schematic column and replica), 428.3 uA (extracted columns), controller 69 uA beside them | supply bench; macro bench |
+| Read access, ss, 1.62 V | at most 5.0 ns (stretch 3.5) | 2.46 ns at -40 C, 2.73 ns at 85 C | read bench |
 | RBL hold before the code 15 strobe, ff | at least 80% of VDD | 99.99% | leak bench |
 | Hold and read SNM, worst of 30 samples, 1.62 V | at least 200 mV | 544 mV (sf, -40 C) | cell bench, schematic cell, CI of 12141e2 |
 | Write margin, worst of 30 samples, 1.62 V | at least 300 mV | 458 mV (fs) | cell bench, schematic cell, CI of 12141e2 |
 | Replica against data column, sigma of the decision-time skew | at most 37.5 ps | 26.4 ps (ss), 32.9 ps (fs) | match bench at 66319e1 |
 | Writes issued during calibration | 0 bits changed | 0 at every corner | macro bench |
-| Model's access against the transistors, each at its own calibrated code | within 10% | 1.67 to 2.03% (same code at every corner) | model bench |
-| Model's replica crossing against the transistors | within 5% | 0.03 to 3.17% | model bench |
-| Controller bench, 17 replica thresholds, reset and access checks | 0 failures | 0 of 875 checks | logic bench |
+| Model's access against the transistors, each at its own calibrated code | within 10% | 2.41 to 3.12% (same code at every corner) | model bench |
+| Model's replica crossing against the transistors | within 5% | 0.13 to 3.54% | model bench |
+| Controller bench, 17 replica thresholds, reset, access and search schedule checks | 0 failures | 0 of 1,199 checks | logic bench |
 
 Rows not yet met or not yet built, and the plan's budgets that are missed, are listed in `signoff/pending`, which
 `make test` prints. The supply row stands there with a reason that starts with `tool:`, because the specification
 bounds it on the schematic and signoff judges the macro on the extracted columns. The controller's routed layout
-meets 100 MHz with a 5% derate (setup slack 1.569 ns, hold slack 0.293 ns, no violations, flow bench).
+meets 100 MHz with a 5% derate (setup slack 1.872 ns, hold slack 0.246 ns, no violations, flow bench), and its
+CODE meets the macro's code register with 7.184 ns of setup and 0.302 ns of hold slack.
 
 ## Use
 

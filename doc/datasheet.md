@@ -40,15 +40,29 @@ drivers hold their data until the dummy write wordline has fallen. Both bitlines
 ## Calibration
 
 After RST_N rises, the controller asserts CAL, which forces a read of row 15 at every rising edge whatever CE, WE and
-ADDR are. The replica cell of row 15 holds 0 and its other 15 cells hold 1, which is the slowest read. A trial reads
-once at code 0, which strobes ahead of the replica crossing and leaves the replica's latch at 1, then sets its own code
-at the next edge, reads, and samples REP one cycle later. The sense latch reads a marginal 0 more easily when it
-held 0 before, so every trial starts from 1 (failure note "Replica latch history moves the calibration at ff"). Four
-trials of a successive approximation find
-the smallest code c at which the replica reads 0. When the search ends at 15, one more trial confirms code 15 and
-CALFAIL rises if the replica still reads 1. The controller then sets min(c + 1, 15), raises READY and keeps the code
-until the next reset. READY rises at the ninth rising edge after RST_N (the eleventh after a confirming trial), and the
-first access is accepted at the edge after READY. Before READY, DOUT is undefined.
+ADDR are. The replica cell of row 15 holds 0 and its other 15 cells hold 1, which is the slowest read. The timing
+block registers the controller's CODE at every rising edge like the address, so a code set at one edge is read at
+the next, and it reaches the delay line ahead of START however late the controller's own clock tree and output stage
+are. A trial reads once at code 0, which strobes ahead of the replica crossing and leaves the replica's latch at 1,
+then reads its own code, and REP is sampled one edge later, where the next trial's code is set. The sense latch reads
+a marginal 0 more easily when it held 0 before, so every trial starts from 1 (failure note "Replica latch history
+moves the calibration at ff"). Four trials of a successive approximation find the smallest code c at which the replica
+reads 0. When the search ends at 15, one more trial confirms code 15 and CALFAIL rises if the replica still reads 1.
+The controller then sets min(c + 1, 15), raises READY, drops CAL and keeps the code until the next reset.
+
+| Edge after RST_N rises | Controller sets | Read at this edge |
+|---|---|---|
+| 1 | CAL | none |
+| 2 | code 7 | code 0 |
+| 3 | code 0 | trial 1 (code 7) |
+| 4, 6, 8 | REP of the last trial taken, next trial code | code 0 |
+| 5, 7, 9 | code 0 | trials 2, 3, 4 |
+| 10 | REP of trial 4 taken, min(c + 1, 15), READY; or code 15 | code 0 |
+| 11 | (confirming trial only) | code 15 |
+| 12 | (confirming trial only) CALFAIL, READY | code 15 |
+
+READY rises at the tenth rising edge after RST_N (the twelfth after a confirming trial), and the first access is
+accepted at the edge after READY. Before READY, DOUT is undefined.
 
 ## Electrical characteristics
 
@@ -63,17 +77,20 @@ signoff/glert.toml BENCH` on this revision at the corners named, except where th
 | Bits read wrong | tt, 1.4 V (stretch) | 0 | 0 | macro bench |
 | Bits changed by a write and a read issued during calibration | tt, ss, ff, sf, fs | 0 | 0 at each | macro bench |
 | Calibrated code | tt / ss / ff / sf / fs / tt at 1.4 V | | 3 / 3 / 3 / 3 / 4 / 3 | macro bench |
-| Calibrated strobe after the replica RBL crossing, read of row 15 right after row 0 | tt / ss / ff / sf / fs | 150 to 800 ps | 282.6 / 421.5 / 224.7 / 289.0 / 413.8 ps | macro bench |
-| The same strobe after data column 0's RBL crossing | tt / ss / ff / sf / fs | 150 to 800 ps | 325.6 / 464.0 / 262.6 / 315.0 / 484.7 ps | macro bench |
-| Read access, CLK to the last DOUT at 50% | ss, 1.62 V, -40 C / 85 C | 5.0 ns (stretch 3.5 ns) | 2.45 / 2.53 ns | read bench |
+| Calibrated code | ff, 1.98 V, -40 C | | 3 | lag bench |
+| Calibrated strobe after the replica RBL crossing, read of row 15 right after row 0 | tt / ss / ff / sf / fs | 150 to 800 ps | 279.4 / 430.4 / 215.3 / 296.7 / 415.1 ps | macro bench |
+| The same strobe after data column 0's RBL crossing | tt / ss / ff / sf / fs | 150 to 800 ps | 322.2 / 472.8 / 251.8 / 323.5 / 485.2 ps | macro bench |
+| Calibrated strobe after the replica crossing, smallest of two reads of row 15 right after row 0 / after the crossing of the slowest data column, each column's 0 read right after an all-bits address change | ff, 1.98 V, -40 C | 150 to 800 ps | 238.4 / 238.4 ps | lag bench |
+| Bits read wrong in the four reads of the lag bench | ff, 1.98 V, -40 C | 0 | 0 | lag bench |
+| Read access, CLK to the last DOUT at 50% | ss, 1.62 V, -40 C / 85 C | 5.0 ns (stretch 3.5 ns) | 2.46 / 2.73 ns | read bench |
 | Lowest RBL before the code 15 strobe, selected cell 1, others 0 | ff, 1.98 V, 85 C | 80% of VDD | 99.99% | leak bench |
-| Supply current, writes and reads alternating at 100 MHz, schematic column and replica | tt | 300 uA | 285.1 uA | supply bench |
-| Supply current, the same sequence, extracted columns | tt | none on this view | 426.6 uA | macro bench |
-| Supply current, the same sequence, extracted columns | ss / ff / sf / fs / tt at 1.4 V | none | 368.2 / 507.3 / 449.6 / 399.8 / 319.9 uA | macro bench |
+| Supply current, writes and reads alternating at 100 MHz, schematic column and replica | tt | 300 uA | 291.0 uA | supply bench |
+| Supply current, the same sequence, extracted columns | tt | none on this view | 428.3 uA | macro bench |
+| Supply current, the same sequence, extracted columns | ss / ff / sf / fs / tt at 1.4 V | none | 362.4 / 513.6 / 448.1 / 408.1 / 317.4 uA | macro bench |
 | Hold and read SNM, worst of 30 samples | 1.62 V, five corners, -40 and 85 C | 200 mV | 543.7 mV (sf, -40 C) | cell bench, schematic cell, CI of 12141e2 |
 | Write margin, worst of 30 samples | 1.62 V, five corners, -40 and 85 C | 300 mV | 457.9 mV (fs) | cell bench, schematic cell, CI of 12141e2 |
 | Replica against data column decision time, sigma of 30 samples | ss / fs | 37.5 ps | 26.4 / 32.9 ps | match bench at 66319e1 (redrawn replica) |
-| Lag after drift, lowest / highest over the quantised range | five corners | 150 to 800 ps | 78.6 (fs) / 698.6 ps (ss) | drift bench |
+| Lag after drift, lowest / highest over the quantised range | five corners | 150 to 800 ps | 78.6 (fs) / 698.3 ps (ss) | drift bench |
 | Latch lag plus the smallest step / plus twice the largest, IBIAS within 15% | five corners | 150 / 800 ps | 152.3 (ff) / 620.1 ps (ss) | drift bench |
 | IBIAS settling to 2% of the step | tt, ss | 100 ns | 20.5 ns | settle bench, schematic delay line |
 
@@ -81,9 +98,18 @@ The specification bounds the supply current on the schematic. signoff judges eve
 so its supply_current row is listed as open with a reason that starts with `tool:`, and the supply bench
 (`benches/supply.py`, row supply_schematic) holds the schematic to the limit. It runs the macro deck unchanged with
 the schematic column and replica beside the periphery that signoff gives it, and with the stimulus written in the
-schematic's node names, at `signoff sim signoff/glert.toml supply --corner tt` (285.1 uA, 0 bits wrong, code 2). The controller's
-supply current is in neither figure. From its routed layout it draws about 81 uA at 1.8 V and tt (146.2 uW,
+schematic's node names, at `signoff sim signoff/glert.toml supply --corner tt` (291.0 uA, 0 bits wrong, code 2). The controller's
+supply current is in neither figure. From its routed layout it draws about 69 uA at 1.8 V and tt (124.1 uW,
 OpenSTA's estimate, Controller).
+
+The lag bench (`benches/lag.sp`, `signoff sim signoff/glert.toml lag --corner ff`) holds the strobe lag where the
+trials are shortest against the controller's clock-to-code time, at ff, 1.98 V, -40 C. It calibrates and then reads
+rows 0, 15, 0 and 15, each right after an all-bits address change, with row 0 holding 0 in the even columns and row
+15 in the odd ones and every other cell 1, so each data column reads its one 0 right after the address changed. The
+deck runs gear integration with a 200 ps maximum step: with 100 ps the lags are 239.1 and 239.2 ps against 238.4
+and 238.4 ps. At the same point the macro bench, whose step is left to the truncation error,
+gives code 3 and 238.3 ps after the replica crossing (`signoff sim signoff/glert.toml macro --corner ff --at temp=-40
+--at ctrl_lag=0.06n`, 3,463 s of analysis, not in CI).
 
 The match figures come from the match bench on the redrawn replica at 66319e1, whose column and replica are the ones
 of this revision. The lowest lag after drift misses its limit after three recorded attempts on the dummy-read line
@@ -134,8 +160,9 @@ vvp -n sim +params=model.params +temp=27
 ```
 
 Accesses before READY are dropped, DOUT is unknown until the first read of a written row, and every edge of the
-calibration reads row 15. model/access_tb.sv is the testbench of the model bench: it calibrates, writes row 15 to 0
-under 15 rows at 1, and times a read of it.
+calibration reads row 15 with the code registered at that edge, the one that the controller set at the edge before.
+model/access_tb.sv is the testbench of the model bench: it calibrates, writes row 15 to 0 under 15 rows at 1, and
+times a read of it.
 
 ### Agreement with the transistors
 
@@ -150,17 +177,17 @@ trial that read 1).
 
 | Corner | Code, model / transistors | Access | Error | Replica crossing after START | Error | Replica lag | Data column lag | Nearest trial margin |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3 / 3 | 1.691 / 1.726 ns | 2.03% | 0.660 / 0.661 ns | 0.03% | 266.4 / 275.4 ps | 266.5 / 271.0 ps | 40.5 / 60.4 ps |
-| ss | 3 / 3 | 2.412 / 2.462 ns | 2.03% | 0.848 / 0.875 ns | 3.17% | 418.1 / 400.8 ps | 418.1 / 404.0 ps | 49.2 / 34.4 ps |
-| ff | 3 / 3 | 1.321 / 1.346 ns | 1.83% | 0.536 / 0.535 ns | 0.21% | 200.8 / 212.3 ps | 200.8 / 211.0 ps | 40.4 / 58.7 ps |
-| sf | 3 / 3 | 1.387 / 1.414 ns | 1.94% | 0.507 / 0.492 ns | 3.03% | 266.1 / 295.0 ps | 266.2 / 292.0 ps | -72.8 / -37.2 ps |
-| fs | 4 / 4 | 2.328 / 2.367 ns | 1.67% | 0.946 / 0.951 ns | 0.60% | 395.5 / 398.8 ps | 395.7 / 397.0 ps | -55.5 / -48.0 ps |
+| tt | 3 / 3 | 1.694 / 1.743 ns | 2.79% | 0.660 / 0.668 ns | 1.23% | 267.0 / 284.0 ps | 267.1 / 289.0 ps | 41.1 / 49.3 ps |
+| ss | 3 / 3 | 2.416 / 2.481 ns | 2.62% | 0.843 / 0.874 ns | 3.54% | 422.4 / 419.0 ps | 422.5 / 420.0 ps | 53.6 / 37.2 ps |
+| ff | 3 / 3 | 1.324 / 1.357 ns | 2.41% | 0.536 / 0.535 ns | 0.13% | 200.8 / 223.0 ps | 200.9 / 221.0 ps | 40.5 / 60.9 ps |
+| sf | 3 / 3 | 1.387 / 1.432 ns | 3.12% | 0.507 / 0.497 ns | 1.95% | 266.3 / 304.0 ps | 266.4 / 306.0 ps | -72.6 / -47.2 ps |
+| fs | 4 / 4 | 2.323 / 2.381 ns | 2.42% | 0.947 / 0.949 ns | 0.25% | 394.4 / 419.0 ps | 394.5 / 414.0 ps | -56.7 / -47.6 ps |
 
 Each pair gives the model first. Limits: access error 10% (model_access), crossing error 5% (model_crossing), access
 at ss 5.0 ns (model_access_ss), lag 150 to 800 ps (model_lag). The transistor access here is shorter than the read
 bench's, which times the last DOUT of the whole macro. The fitted parameters at tt are c_rbl 69.2 fF, i_read
-161.3 uA, rwl_edge 159.1 ps, T0 431 ps, step 165.2 ps, t_latch 60.7 ps and t_dout 305.7 ps. The bench takes about
-4 to 5 minutes a corner (153 s of block simulations and 103 s for the transistor read path at tt).
+161.3 uA, rwl_edge 160.6 ps, T0 431 ps, step 165.2 ps, t_latch 60.7 ps and t_dout 305.7 ps. The bench takes about
+5 to 6 minutes a corner (169 s of block simulations and 154 s for the transistor read path at tt).
 
 ### Records over supply, temperature and IBIAS
 
@@ -198,11 +225,20 @@ typical view with every input but the clock toggling 0.1 times a cycle.
 
 | Result (routed layout, `signoff sim signoff/glert.toml flow` on this revision) | Value |
 |---|---|
-| Setup slack, ss hot / ss cold / ff cold / ff hot | 2.000 / 1.569 / 3.827 / 3.853 ns |
-| Hold slack, the same views | 0.452 / 0.441 / 0.293 / 0.307 ns |
+| Setup slack, ss hot / ss cold / ff cold / ff hot | 2.235 / 1.872 / 3.839 / 3.856 ns |
+| Hold slack, the same views | 0.555 / 0.550 / 0.246 / 0.262 ns |
+| CLK to CODE, latest / earliest, ss cold / typical / ff cold | 1.816 / 1.490, 0.917 / 0.758, 0.601 / 0.502 ns |
+| CODE setup / hold slack at the macro's code register, worst view | 7.184 ns (ss cold) / 0.302 ns (ff cold) |
 | Violations: routing DRC, antenna, KLayout DRC | 0, 0, 0 |
-| Core area, standard-cell area, cells | 4,058 um2, 1,177 um2, 112 |
-| Power at tt, 100 MHz | 146.2 uW (81.2 uA at 1.8 V) |
+| Core area, standard-cell area, cells | 3,363 um2, 997 um2, 98 |
+| Power at tt, 100 MHz | 124.1 uW (68.9 uA at 1.8 V) |
+
+CODE is held to the macro's code register by an output delay of 1.0 ns before the next edge (setup) and of 0.2 ns
+after the edge (hold, the input change time at which the timing bench holds the same register type). The CLK to
+CODE figures include the clock tree (two clkbuf_4) and the 5% derate. The benches' cosimulated controller is retimed
+by the same kit cells on transistors, which the Liberty tables time 1.2 to 1.7 times slower than the transistor
+models, so its clock is delayed by a parameter (ctrl_lag) that gives the routed CLK to CODE without derate: 0.87 ns
+at tt by default (0.875 ns, cosim bench), and 0.57 ns at ff, 1.98 V, -40 C in the rows at that point (0.574 ns).
 
 RST_N reaches every flip-flop directly, so its release must meet their recovery and removal times. The macro's
 benches release it 0.2 ns after a rising edge, as any input, and a system that releases it at random must
@@ -229,22 +265,31 @@ calibration included. RDEN rises 69.2 ps (ff) to 136.4 ps (ss) after the newly a
 select_order), and CLK to RDEN misses its budget by the cost of the copy and two phase gates (failure note "Timing:
 enables timed by a copy of the row select").
 
+The delay code is registered in the timing block with the same master-slave register as the write data, so the
+delay line's code changes only at a rising edge and ahead of START. The registered code leads START by 160.8 (tt),
+214.0 (ss), 128.3 (ff), 129.1 (sf) and 202.3 ps (fs) (timing bench, row code_lead, at least 50 ps), and by at least
+107.9 ps (ff, 1.98 V, -40 C) at the four supply and temperature extremes of every corner (`signoff sim
+signoff/glert.toml timing --corner tt,ss,ff,sf,fs --at vdd=1.62,1.98 --at temp=-40,85`, every timing row met at the
+20 points). The controller's CODE may change from 0.2 ns after a rising edge and must be settled 1 ns before the
+next, which the flow times (Controller).
+
 The block benches draw the following supply currents with writes and reads alternating at 100 MHz (idd_ua). The
 timing bench has the timing block on its own supply with the decoder as its load, and the decoder bench has the
 decoder with its row, keeper and write driver loads.
 
 | Block | tt | ss | ff | sf | fs | Budget at tt |
 |---|---|---|---|---|---|---|
-| glert_timing (timing bench) | 101.5 uA | 87.4 uA | 122.2 uA | 108.8 uA | 94.5 uA | 55 uA |
+| glert_timing (timing bench) | 105.3 uA | 90.7 uA | 127.0 uA | 112.9 uA | 98.1 uA | 55 uA |
 | glert_decoder (decoder bench) | 33.4 uA | 28.7 uA | 44.1 uA | 36.3 uA | 31.4 uA | 30 uA |
 
-Both blocks miss their budgets at tt, and the misses are listed as open.
+Both blocks miss their budgets at tt, and the misses are listed as open. The four code registers, clocked at every
+edge, take 3.8 uA of the timing block's figure at tt (101.5 uA without them).
 
 The delay line takes T0 from a dummy read: a row driver like the decoder's, one read stack at the cell's sizes and a
 MOS capacitor of 1.5 by 1.0 um on the dummy bitline, sensed by an inverter near half VDD. Each of its 16 stages
 discharges a slow node through a copy of the read stack at the cell's sizes and a mirror of IBIAS, and one inverter
-on the tap select drives STROBE. CODE may change as late as about 50 ps before START rises, as it does in a search
-trial, because the code lines settle before tap 0 fires (failure note "Delay line: code decode slower than START").
+on the tap select drives STROBE. The code lines settle before tap 0 fires for a code that leads START by 50 ps or
+more (failure note "Delay line: code decode slower than START"), and the registered code leads it by at least 107.9 ps.
 The drift bench (`signoff sim signoff/glert.toml drift --corner C`, schematic delay line with the extracted replica)
 gives, at nominal IBIAS:
 
@@ -258,18 +303,19 @@ gives, at nominal IBIAS:
 
 Over every supply and temperature extreme and IBIAS nominal and 15% off, the latch lag plus the smallest step is at
 least 152.3 ps (ff) and the lag plus twice the largest step at most 620.1 ps (ss), code 0 leads the earliest replica
-crossing by at least 144.0 ps (ff), code 14 strobes at least 1.58 ns after the latest, and the code 15 strobe lands
-at least 248.8 ps (ss) before CLK falls. A code found at one extreme and used at another keeps a lag of at most
-698.6 ps (ss), but the lag can fall to 78.6 ps (fs) against the specification's 150 ps, which is open (failure note
+crossing by at least 141.4 ps (ff), code 14 strobes at least 1.58 ns after the latest, and the code 15 strobe lands
+at least 247.4 ps (ss) before CLK falls. A code found at one extreme and used at another keeps a lag of at most
+698.3 ps (ss), but the lag can fall to 78.6 ps (fs) against the specification's 150 ps, which is open (failure note
 "Strobe drift of the delay line"). The delay bench at tt gives 10.2 uA static (IBIAS into its diode) and 90.3 uA
 switching in a code 4 cycle; the settle bench gives 20.5 ns at tt and ss.
 
 ## Simulation record
 
-The whole-circuit runs hold about 4,800 MOSFETs and run under signoff's own start-up file (one thread, KLU). The
-macro and read decks leave the time step to the truncation error (no maximum step) with device bypass, and every
+The whole-circuit runs hold about 5,100 MOSFETs and run under signoff's own start-up file (one thread, KLU). The
+macro and read decks leave the time step to the truncation error (no maximum step) with device bypass, the lag deck
+uses gear integration with a 200 ps maximum step, and every
 deck that starts its transient from a control block ends the block with `quit`, since batch mode would otherwise
-run the transient a second time. The macro deck runs 78 cycles at 100 MHz (calibration, a read-back of the row that
+run the transient a second time. The macro deck runs 79 cycles at 100 MHz (calibration, a read-back of the row that
 calibration must leave alone, the checkerboard writes, 32 alternating reads and inverse writes, and the inverse
 reads). The figures below were taken with one to four other runs on the machine.
 
@@ -280,8 +326,9 @@ reads). The figures below were taken with one to four other runs on the machine.
 | macro bench, tt | extracted columns, compact draw, first delay line | 7,162 | 766 s | 903 s | 4.0 GB |
 | macro bench, tt / ss / ff / sf / fs (CI of 092451c) | extracted columns | 7,400 / 7,468 / 7,546 / 7,665 / 6,946 | 737 / 738 / 743 / 1,246 / 680 s | 864 / 867 / 845 / 1,332 / 806 s | 4.4 GB |
 | macro bench, tt, 1.4 V (CI of 092451c) | extracted columns | 6,650 | 684 s | 791 s | 4.4 GB |
-| macro bench, tt / ss / ff / sf / fs, `signoff sim` on this revision | extracted columns | | 1,014 / 1,141 / 1,069 / 1,915 / 981 s | | |
-| macro bench, tt, 1.4 V, `signoff sim` on this revision | extracted columns | | 944 s | | |
+| macro bench, tt / ss / ff / sf / fs, `signoff sim` on this revision | extracted columns | 8,867 / 9,311 / 8,364 / 9,864 / 8,664 | 1,294 / 1,438 / 1,825 / 3,079 / 1,219 s | | |
+| macro bench, tt, 1.4 V, `signoff sim` on this revision | extracted columns | 8,590 | 1,242 s | | |
+| lag bench, ff, 1.98 V, -40 C, 200 ps / 100 ps maximum step, `signoff sim` on this revision | extracted columns | 3,380 / 4,053 | 1,834 / 2,039 s | | |
 | read bench, ss, -40 C / 85 C (CI of 092451c) | extracted columns | | 162 / 190 s | 261 / 334 s | |
 | macro bench, tt, on the schematic columns after the other runs (CI of 092451c) | schematic columns | | | about 12 min, alone | |
 | supply bench, tt (`signoff sim`, other runs on the machine) | schematic column and replica | | | about 11 min | |
@@ -332,7 +379,7 @@ SKY130 macro takes 23.3 um2 a bit, SRAM22's 64 x 32 macro 33.6 um2 a bit, and a 
 39 um2 a bit in its cells alone. The GLERT cell carries eleven devices against the six of those macros' cells, and
 its column of 16 words spends more than half of its area on the periphery. The drawn part of the macro, 16 data
 columns and the replica, takes 16 x 642.0 + 484.5 = 10,756 um2 (42.0 um2 a bit); the decoder, timing block and delay
-line are not drawn, and the routed controller's core takes 3,390 um2 (Controller).
+line are not drawn, and the routed controller's core takes 3,363 um2 (Controller).
 
 Both columns pass DRC in the kit's KLayout deck and in Magic's full rules, and LVS (netgen, sizes within 1%), and are
 extracted with capacitance only. Wiring capacitance of the extracted data column (sum of every capacitor on the net,

@@ -34,3 +34,7 @@ line shortly before START, as on the read path.
 The drift runs are `signoff sim signoff/glert.toml drift --corner C` and the model runs `signoff sim
 signoff/glert.toml model --corner sf`. The controller's code-to-START time is not a constraint of the flow. The
 datasheet gives it as an input rule of the delay line.
+
+The routed controller's CODE came later still, after START, and the code is now registered in the timing block,
+which the flow times (failure note "Calibration: trial code after START"). The sizes above stay, so the line keeps
+its margin for a code that leads START by only 50 ps.

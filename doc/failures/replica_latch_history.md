@@ -44,3 +44,7 @@ changed strobed within 1 ps of the read one cycle later at the same code.
 The model bench's testbench printed a trial line whenever the read code changed, so with the code 0 reads between
 trials it gave 8 trials and the bench stopped ("8 trials, not 4"). model/access_tb.sv now prints the first, third,
 fifth and seventh calibration reads, the same reads that the transistor side takes as trials.
+
+Both open points were closed when the timing block began to register the code (failure note "Calibration: trial
+code after START"): the first trial now follows a code 0 read like the others, and the code reaches the delay line
+at least 107.9 ps before START at every corner and supply and temperature extreme.
