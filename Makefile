@@ -1,9 +1,10 @@
 RTL := rtl/glert_ctrl.sv rtl/glert_ctrl_cosim.sv
 COSIM_LIB := build/rtl/glert_ctrl_cosim.so
 GENERATED := spice/glert_core.sp benches/macro_stimulus.inc benches/macro_schedule.json benches/lag_stimulus.inc benches/lag_schedule.json benches/read_stimulus.inc benches/leak_stimulus.inc
-CONFIGS := signoff/glert_column.toml signoff/glert.toml
-# four whole-circuit runs of 4.4 GB each fit the 24 GB machine beside the small benches
+# four whole-circuit runs of 4.4 GB each fit the 24 GB machine beside the block benches, which run at the same
+# time on the cores that those four leave free
 JOBS ?= 4
+BLOCK_JOBS ?= 3
 CORNER ?= tt
 
 .PHONY: all build cosim layout extracted generated check-generated macro test time-macro logic-reset model-grid clean-rtl clean flow
@@ -52,7 +53,11 @@ macro: build
 
 test: build
 	python3 -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=$$?; done; \
+	mkdir -p build
+	status=0; signoff run signoff/glert_column.toml -j $(JOBS) || status=$$?; \
+	signoff run signoff/glert_blocks.toml -j $(BLOCK_JOBS) > build/glert_blocks.log 2>&1 & blocks=$$!; \
+	signoff run signoff/glert.toml -j $(JOBS) || status=$$?; \
+	wait $$blocks || status=$$?; cat build/glert_blocks.log; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 # the macro bench at tt (1.8 V and the 1.4 V stretch point) under signoff's own start-up file, timed

@@ -15,7 +15,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = Path("signoff/glert.toml")
+CONFIGS = [Path("signoff/glert.toml"), Path("signoff/glert_blocks.toml")]
 WORK = Path("build/crossings")
 BENCHES = ["cell", "column", "keeper_sense", "wdrv", "decoder", "timing", "delay"]
 
@@ -95,9 +95,17 @@ def git_revision(path):
     return commit + (" with edits" if edited else "")
 
 
-def write_wire_config(factor):
+def config_of(bench):
+    """The configuration that holds a bench."""
+    for path in CONFIGS:
+        if any(entry["name"] == bench for entry in tomllib.loads((ROOT / path).read_text()).get("bench", [])):
+            return path
+    raise SystemExit(f"no configuration in {', '.join(map(str, CONFIGS))} has the bench {bench}")
+
+
+def write_wire_config(factor, config_path):
     """Scaled copies of the blocks and decks, and a configuration that points at them."""
-    text = (ROOT / CONFIG).read_text()
+    text = (ROOT / config_path).read_text()
     config = tomllib.loads(text)
     scaled = {}
 
@@ -119,16 +127,16 @@ def write_wire_config(factor):
         scaled[bench["deck"]] = count
         old = f'deck = "{bench["deck"]}"'
         if text.count(old) != 1:
-            raise SystemExit(f"{CONFIG}: cannot find the one line {old}")
+            raise SystemExit(f"{config_path}: cannot find the one line {old}")
         text = text.replace(old, f'deck = "{WORK}/benches/{source.name}"')
 
     old = f'schematic = "{config["library"]["schematic"]}"'
     if config["library"]["schematic"] != "spice/{cell}.sp" or text.count(old) != 1:
-        raise SystemExit(f"{CONFIG}: the library's schematic is not spice/{{cell}}.sp")
+        raise SystemExit(f"{config_path}: the library's schematic is not spice/{{cell}}.sp")
     text = text.replace(old, f'schematic = "{WORK}/spice/{{cell}}.sp"')
 
-    path = WORK / "glert.toml"
-    (ROOT / path).write_text(f"# written by benches/crossings.py: {CONFIG} with every wire estimate times {factor}\n" + text)
+    path = WORK / config_path.name
+    (ROOT / path).write_text(f"# written by benches/crossings.py: {config_path} with every wire estimate times {factor}\n" + text)
     return path, scaled
 
 
@@ -264,16 +272,18 @@ def main():
     scaled = {}
     for point in points:
         factor = POINTS[point][3]
-        if factor == 1.0:
-            configs[point] = CONFIG
-        else:
-            configs[point], scaled = write_wire_config(factor)
-    layouts = {cell["name"]: cell["layout"] for cell in tomllib.loads((ROOT / CONFIG).read_text()).get("cell", [])
+        for path in {config_of(bench) for bench in benches}:
+            if factor == 1.0:
+                configs[point, path] = path
+            else:
+                configs[point, path], more = write_wire_config(factor, path)
+                scaled |= more
+    layouts = {cell["name"]: cell["layout"] for cell in tomllib.loads((ROOT / CONFIGS[0]).read_text()).get("cell", [])
                if "layout" in cell}
 
     jobs = [(point, bench) for point in points for bench in benches]
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda job: (job, simulate(configs[job[0]], *job)), jobs))
+        results = list(pool.map(lambda job: (job, simulate(configs[job[0], config_of(job[1])], *job)), jobs))
 
     # a rerun of some points or benches replaces their entries and keeps the others
     kept = json.loads(record.read_text()) if record.exists() else {"scaled": {}, "runs": []}

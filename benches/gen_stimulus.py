@@ -71,14 +71,18 @@ def sources(schedule, stop):
 
 
 def latch_ic(macro="xm", joint="_"):
-    """Registers hold no access and every sense latch reads 1, so the operating point has one solution."""
+    """Registers hold no access and every sense latch reads 1, so the operating point has one solution.
+
+    Each held node costs the operating point a pass over every node of the circuit at each iteration, so a latch
+    gets one node a side and its other nodes follow from it.
+    """
     lines = ["* register and sense latch start state"]
     registers = ["rd", "wr"] + [f"a{i}" for i in range(4)] + [f"c{i}" for i in range(4)] + [f"d{i}" for i in range(BITS)]
     lines += [f".ic v({macro}.xtiming.xreg_{name}.s)={{vdd}}" for name in registers]
     lines += [f".ic v({macro}.xtiming.xreg_a{i}.s_n)=0" for i in range(4)]
     for sense in [f"xcol{bit}" for bit in range(BITS)] + ["xrep"]:
         node = f"{macro}.xcore.{sense}.xks{joint}"
-        lines.append(f".ic v({node}master)={{vdd}} v({node}master_n)=0 v({node}slave)=0")
+        lines.append(f".ic v({node}master)={{vdd}} v({node}slave)=0")
     return lines
 
 
@@ -89,7 +93,7 @@ def array_ic(word_of_row, instance="xm.xcore", joint="_"):
         for bit in range(BITS):
             level = (word >> bit) & 1
             cell = f"{instance}.xcol{bit}.xc{row}{joint}"
-            lines.append(f".ic v({cell}q)={{{level}*vdd}} v({cell}qn)={{{1 - level}*vdd}}")
+            lines.append(f".ic v({cell}q)={{{level}*vdd}}")
     return lines
 
 

@@ -138,7 +138,7 @@ form. A case that is still open stands on the pending list with its reason.
        the code is too small once IBIAS reaches its value.
      - can block function
      - The ports table requires IBIAS within its tolerance before RST_N rises.
-     - ``settle`` bench, IBIAS stepped from 0 and from 3 uA to 10 uA: 10.5 ns at every corner (row
+     - ``settle`` bench, IBIAS stepped from 0 and from 3 uA to 10 uA: 20.5 ns at tt and ss (row
        ``ibias_settling``, at most 100 ns); the ports table asks for IBIAS within tolerance for that long before
        RST_N rises.
 
@@ -231,8 +231,8 @@ specification and the revised plan. The cases are kept in the same form.
        before any read and the code is wrong. Found by reading the RTL during the flow work; not simulated.
      - wrong code after reset
      - None in the logic this release: a synchroniser would move READY by two edges against the whole-circuit
-       schedule. The datasheet requires RST_N to be released 0.2 ns after a rising edge like the other inputs, as
-       every bench does, and the flow bounds the reset tree to 5 ns.
+       schedule. The flow bounds the reset tree to 5 ns, but no release time is timed against CLK, and the
+       benches' release 0.2 ns after a rising edge misses the flip-flops' removal time (E10).
      - the datasheet's Ports and Controller sections; ``flow/constraint.sdc``.
    * - M1
      - The model's replica crossing came 7.7 to 14.6% early, because it started the discharge at RWL's half-VDD

@@ -16,10 +16,10 @@ a 16-step current-starved delay line whose code a start-up controller sets again
 | ADDR[3:0] | input | word address (row) |
 | DIN[15:0] | input | write data |
 | DOUT[15:0] | output | read data, valid at the access time and held until the next read |
-| RST_N | input | low resets the controller; its rising edge starts calibration and must come 0.2 ns after a rising edge of CLK, like the other inputs (the controller has no reset synchroniser of its own) |
+| RST_N | input | low resets the controller; its rising edge starts calibration. No release time is timed against CLK, and a release 0.2 ns after a rising edge misses the flip-flops' removal time (Controller); the reset synchroniser is not built (review_E10) |
 | READY | output | high once calibration is done |
 | CALFAIL | output | high with READY when the replica still failed at code 15 |
-| IBIAS | input | reference current, 10 uA nominal (within 15%), into a diode-connected NMOS; it must be within its tolerance for at least 10.5 ns before RST_N rises, the time the delay step takes to settle within 2% after a step from 0 or 3 uA (settle bench, schematic delay line, all five corners) |
+| IBIAS | input | reference current, 10 uA nominal (within 15%), into a diode-connected NMOS; it must be within its tolerance for at least 20.5 ns before RST_N rises, the time the delay step takes to settle within 2% after a step from 0 or 3 uA (settle bench, schematic delay line, tt and ss) |
 | VDD, VSS | supply | 1.62 to 1.98 V, -40 to 85 C |
 
 ## Operation
@@ -69,7 +69,8 @@ accepted at the edge after READY. Before READY, DOUT is undefined.
 The data columns and the replica are simulated from their drawn layout, extracted by Magic with capacitance only.
 The timing block, decoder and delay line are schematics with estimated wire loads (0.2 fF/um on every net longer
 than a cell), and the controller runs as logic in cosimulation. The figures come from `signoff sim
-signoff/glert.toml BENCH` on this revision at the corners named, except where the run column says otherwise.
+signoff/glert.toml BENCH` (the block benches from `signoff/glert_blocks.toml`) on this revision at the corners named,
+except where the run column says otherwise.
 
 | Parameter | Condition | Limit | Result | Run |
 |---|---|---|---|---|
@@ -84,7 +85,7 @@ signoff/glert.toml BENCH` on this revision at the corners named, except where th
 | Bits read wrong in the four reads of the lag bench | ff, 1.98 V, -40 C | 0 | 0 | lag bench |
 | Read access, CLK to the last DOUT at 50% | ss, 1.62 V, -40 C / 85 C | 5.0 ns (stretch 3.5 ns) | 2.46 / 2.73 ns | read bench |
 | Lowest RBL before the code 15 strobe, selected cell 1, others 0 | ff, 1.98 V, 85 C | 80% of VDD | 99.99% | leak bench |
-| Supply current, writes and reads alternating at 100 MHz, schematic column and replica | tt | 300 uA | 291.0 uA | supply bench |
+| Supply current, writes and reads alternating at 100 MHz, schematic column and replica without bitline wire estimates / with them | tt | 300 uA | 291.0 uA / above 300 uA (fails) | supply bench |
 | Supply current, the same sequence, extracted columns | tt | none on this view | 428.3 uA | macro bench |
 | Supply current, the same sequence, extracted columns | ss / ff / sf / fs / tt at 1.4 V | none | 362.4 / 513.6 / 448.1 / 408.1 / 317.4 uA | macro bench |
 | Hold and read SNM, worst of 30 samples | 1.62 V, five corners, -40 and 85 C | 200 mV | 543.7 mV (sf, -40 C) | cell bench, schematic cell, CI of 12141e2 |
@@ -96,9 +97,13 @@ signoff/glert.toml BENCH` on this revision at the corners named, except where th
 
 The specification bounds the supply current on the schematic. signoff judges every row on the extracted columns,
 so its supply_current row is listed as open with a reason that starts with `tool:`, and the supply bench
-(`benches/supply.py`, row supply_schematic) holds the schematic to the limit. It runs the macro deck unchanged with
-the schematic column and replica beside the periphery that signoff gives it, and with the stimulus written in the
-schematic's node names, at `signoff sim signoff/glert.toml supply --corner tt` (291.0 uA, 0 bits wrong, code 2). The controller's
+(`benches/supply.py`, row supply_schematic) runs the schematic against the limit. It runs the macro deck unchanged
+with the schematic column and replica beside the periphery that signoff gives it, and with the stimulus written in
+the schematic's node names, at `signoff sim signoff/glert.toml supply --corner tt` (291.0 uA, 0 bits wrong, code 2).
+That schematic column and replica carry no wire load on BL, BLB and RBL. With the 8.6 fF estimate that Layout gives those nets on the
+schematic, on the 16 columns and the replica and with everything else as in the supply bench, the macro alone drew
+307.7 uA at tt on the previous revision (4acf9db, where the same run without the estimate gave 284.1 uA), so the
+row fails on the schematic too, before the controller's current is counted. The controller's
 supply current is in neither figure. From its routed layout it draws about 69 uA at 1.8 V and tt (124.1 uW,
 OpenSTA's estimate, Controller).
 
@@ -240,14 +245,16 @@ by the same kit cells on transistors, which the Liberty tables time 1.2 to 1.7 t
 models, so its clock is delayed by a parameter (ctrl_lag) that gives the routed CLK to CODE without derate: 0.87 ns
 at tt by default (0.875 ns, cosim bench), and 0.57 ns at ff, 1.98 V, -40 C in the rows at that point (0.574 ns).
 
-RST_N reaches every flip-flop directly, so its release must meet their recovery and removal times. The macro's
-benches release it 0.2 ns after a rising edge, as any input, and a system that releases it at random must
-synchronise it first.
+RST_N reaches every flip-flop directly. The flow's constraints bound the reset tree to 5 ns and set the removal
+check as a false path, so no release time of RST_N is timed against CLK. The flip-flops see CLK through the clock tree, which is
+longer than 0.2 ns, so a release 0.2 ns after a rising edge at the pin falls inside their removal window at the
+flow's slow, typical and fast views. The benches release RST_N so, and their cosimulated controller has no removal
+time. The two-flop reset synchroniser that would make any release time safe is not built (review_E10).
 
 ## Block timing
 
 Block benches at the corner named, each block loaded by its next stage (schematic). The CLK to RDEN and RDEN to
-RWL rows and the block currents come from `signoff sim signoff/glert.toml timing decoder --corner C` on this
+RWL rows and the block currents come from `signoff sim signoff/glert_blocks.toml timing decoder --corner C` on this
 revision (ss at 85 C with `--at temp=85`). The other rows of the first table were not rerun on this revision.
 
 | Step | tt | ss, -40 C | ss, 85 C | Budget at ss |
@@ -269,7 +276,7 @@ The delay code is registered in the timing block with the same master-slave regi
 delay line's code changes only at a rising edge and ahead of START. The registered code leads START by 160.8 (tt),
 214.0 (ss), 128.3 (ff), 129.1 (sf) and 202.3 ps (fs) (timing bench, row code_lead, at least 50 ps), and by at least
 107.9 ps (ff, 1.98 V, -40 C) at the four supply and temperature extremes of every corner (`signoff sim
-signoff/glert.toml timing --corner tt,ss,ff,sf,fs --at vdd=1.62,1.98 --at temp=-40,85`, every timing row met at the
+signoff/glert_blocks.toml timing --corner tt,ss,ff,sf,fs --at vdd=1.62,1.98 --at temp=-40,85`, every timing row met at the
 20 points). The controller's CODE may change from 0.2 ns after a rising edge and must be settled 1 ns before the
 next, which the flow times (Controller).
 
@@ -290,7 +297,7 @@ MOS capacitor of 1.5 by 1.0 um on the dummy bitline, sensed by an inverter near 
 discharges a slow node through a copy of the read stack at the cell's sizes and a mirror of IBIAS, and one inverter
 on the tap select drives STROBE. The code lines settle before tap 0 fires for a code that leads START by 50 ps or
 more (failure note "Delay line: code decode slower than START"), and the registered code leads it by at least 107.9 ps.
-The drift bench (`signoff sim signoff/glert.toml drift --corner C`, schematic delay line with the extracted replica)
+The drift bench (`signoff sim signoff/glert_blocks.toml drift --corner C`, schematic delay line with the extracted replica)
 gives, at nominal IBIAS:
 
 | Corner | T0, 1.98 V, -40 C to 1.62 V, 85 C | Steps at 1.62 V, -40 C | Steps at 1.98 V, 85 C |
@@ -326,9 +333,12 @@ reads). The figures below were taken with one to four other runs on the machine.
 | macro bench, tt | extracted columns, compact draw, first delay line | 7,162 | 766 s | 903 s | 4.0 GB |
 | macro bench, tt / ss / ff / sf / fs (CI of 092451c) | extracted columns | 7,400 / 7,468 / 7,546 / 7,665 / 6,946 | 737 / 738 / 743 / 1,246 / 680 s | 864 / 867 / 845 / 1,332 / 806 s | 4.4 GB |
 | macro bench, tt, 1.4 V (CI of 092451c) | extracted columns | 6,650 | 684 s | 791 s | 4.4 GB |
-| macro bench, tt / ss / ff / sf / fs, `signoff sim` on this revision | extracted columns | 8,867 / 9,311 / 8,364 / 9,864 / 8,664 | 1,294 / 1,438 / 1,825 / 3,079 / 1,219 s | | |
-| macro bench, tt, 1.4 V, `signoff sim` on this revision | extracted columns | 8,590 | 1,242 s | | |
-| lag bench, ff, 1.98 V, -40 C, 200 ps / 100 ps maximum step, `signoff sim` on this revision | extracted columns | 3,380 / 4,053 | 1,834 / 2,039 s | | |
+| macro bench, tt / ss / ff / sf / fs, `signoff sim` on ec182da | extracted columns | 8,867 / 9,311 / 8,364 / 9,864 / 8,664 | 1,294 / 1,438 / 1,825 / 3,079 / 1,219 s | | |
+| macro bench, tt, 1.4 V, `signoff sim` on ec182da | extracted columns | 8,590 | 1,242 s | | |
+| lag bench, ff, 1.98 V, -40 C, 200 ps / 100 ps maximum step, `signoff sim` on ec182da | extracted columns | 3,380 / 4,053 | 1,834 / 2,039 s | 2,051 / 2,270 s | |
+| lag bench, ff, 1.98 V, -40 C, one held node a latch and bitcell, `signoff sim` on this revision | extracted columns | 3,380 | 977 s (356 s of it the transient) | 1,118 s | |
+| macro bench, ff, one held node a latch and bitcell, `signoff sim` on this revision, operating point by source stepping | extracted columns | 8,364 | 1,393 s | 1,590 s | |
+| read bench, ss, -40 C / 85 C, one held node a latch and bitcell, `signoff sim` on this revision | extracted columns | | 286 / 369 s | 484 / 557 s | |
 | read bench, ss, -40 C / 85 C (CI of 092451c) | extracted columns | | 162 / 190 s | 261 / 334 s | |
 | macro bench, tt, on the schematic columns after the other runs (CI of 092451c) | schematic columns | | | about 12 min, alone | |
 | supply bench, tt (`signoff sim`, other runs on the machine) | schematic column and replica | | | about 11 min | |
@@ -339,8 +349,14 @@ that followed it, since a fifth whole-circuit run would not fit in memory beside
 took 2,920 s (macro runs 779 to 1,179 s elapsed, sf again the longest). The schematic supply run is now the supply
 bench inside `signoff/glert.toml`, so it shares the four jobs with the other whole-circuit runs instead of following
 them. On this revision the model bench takes about 4 minutes a corner, the logic bench about 2 minutes and the flow
-bench about 2 minutes. CI time is over the specification's 30 minutes, and the case is listed as open
-(`macro_run_time`). Three measures were taken on the run time and recorded: KLU (the read bench from 538 to 302 s of
+bench about 2 minutes. The CI run of ec182da was stopped at CI's limit of 7,200 s, because the operating point of
+the whole-circuit runs at ff, sf and the lag bench's ff, -40 C took 558 to 1,578 s (failure note "CI over its time
+limit: operating points and shared jobs"). Each held node of the start state costs the operating point a pass over
+every node of the circuit at each iteration, so every latch and bitcell is now held by one node (320 instead of
+593), which left every figure of the ff macro, lag and read runs unchanged. The block benches, and the model rows
+other than model_access with their planted slip, run in `signoff/glert_blocks.toml` beside the four whole-circuit
+jobs of `signoff/glert.toml`, with three jobs of their own. CI time is still over the specification's 30 minutes,
+and the case is listed as open (`macro_run_time`). Three measures were taken on the run time and recorded: KLU (the read bench from 538 to 302 s of
 analysis), the XSPICE truncation tolerance kept at the analog default (failure note "Whole-macro run slowed by the
 XSPICE truncation tolerance"), and a single transient with no maximum step and device bypass (39 to 11 minutes on
 the schematic). `make time-macro` repeats the tt runs and prints the time
@@ -418,9 +434,10 @@ The corners pair process with one supply and one temperature. Each block's short
 crossings that the supply and temperature ranges allow: slow process hot, fast process cold and hot at the low
 supply, and the typical corner with every wire estimate 20% higher. `python3 benches/crossings.py` runs them,
 two simulations at a time, and writes build/crossings/crossings.md. The slow and fast
-points are `signoff sim signoff/glert.toml BENCH --corner ss --at vdd=1.62 --at temp=85` and its like. For the wire
+points are `signoff sim CONFIG BENCH --corner ss --at vdd=1.62 --at temp=85` and its like, with the configuration
+that holds the bench. For the wire
 point the script writes copies of spice/*.sp and of the bench decks into build/crossings, with every plain
-capacitor times 1.2 except the DOUT pin load, and a configuration that points the schematics and decks at them.
+capacitor times 1.2 except the DOUT pin load, and configurations that point the schematics and decks at them.
 A plain capacitor in this project is always a wire or load estimate. The delay bench's 68 fF strobe load, of which
 51 fF stands for sense-latch gates, is scaled whole. A drawn block is simulated from its extraction and keeps its
 extracted capacitance.

@@ -5,8 +5,9 @@ With the benches' controller retimed to the routed controller's clock-to-output 
 -40 C ended at code 15 with the strobe 1740.2 ps after the replica crossing, against 800 ps (lag bench of this
 revision run on the circuits and controller of 1f9f58e, `signoff sim signoff/glert.toml lag --corner ff`). Every
 trial read strobed 0.62 ns after CLK, 0.13 ns ahead of the replica crossing at 0.75 ns, whatever its code, so every
-trial failed. The project's benches had passed because their cosimulated controller put CODE out about 0.1 ns after
-CLK (10 ps cosimulation delay, 10 ps bridges, 100 ps edges into a buf_1), ahead of START.
+trial failed. The project's benches had passed because their cosimulated controller put CODE out through a 10 ps
+cosimulation delay, 10 ps bridges and a buf_1, ahead of START (CODE0 348 ps after CLK and START 402 ps at sf on the
+model bench's read path, failure note "Delay line: code decode slower than START").
 
 ## Cause
 In a search trial the controller set the trial code at the rising edge that started the trial's read, and the delay
@@ -14,7 +15,8 @@ line took CODE straight from the controller. The routed controller passes CLK th
 a buf_2 port buffer, and OpenSTA with the layout's parasitics and no derate gives CLK to CODE of 0.57 ns at ff,
 -40 C, 1.95 V, 0.87 ns at tt and 1.73 ns at ss, -40 C, 1.60 V. START rises 0.35 to 0.66 ns after CLK. At ff, cold,
 the code reached the line while tap 0 fired, and STROBE followed tap 0 in every trial. A code that comes a little
-earlier releases the selected stage late instead, so the trial strobes late and the search can end one code low.
+earlier releases the selected stage late instead, so the trial strobes late and can pass one code early (failure
+note "Delay line: code decode slower than START").
 The flow bounded CODE only against the next edge, on the assumption that a code is set one cycle before its read,
 which the search trials did not keep.
 
