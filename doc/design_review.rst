@@ -138,7 +138,7 @@ form. A case that is still open stands on the pending list with its reason.
        the code is too small once IBIAS reaches its value.
      - can block function
      - The ports table requires IBIAS within its tolerance before RST_N rises.
-     - ``settle`` bench, IBIAS stepped from 0 and from 3 uA to 10 uA: 20.5 ns at tt and ss (row
+     - ``settle`` bench, IBIAS stepped from 0 and from 3 uA to 10 uA: at most 20.5 ns over the five corners (row
        ``ibias_settling``, at most 100 ns); the ports table asks for IBIAS within tolerance for that long before
        RST_N rises.
 
@@ -306,7 +306,7 @@ row says otherwise.
        columns are extracted, and the full 17 fF estimate with ``--schematic`` for the schematic columns (supply
        bench). The drift, model and delay benches carry the columns' extracted wire, and benches/drift.py checks it
        against the extraction within 3%.
-     - macro bench on the extracted columns (428.3 uA at tt), supply bench on the schematic columns (291.0 uA at tt).
+     - macro bench on the extracted columns (428.3 uA at tt), supply bench on the schematic columns (290.9 uA at tt).
    * - E7
      - START had no wire load and the drift bench drove it with a stronger gate than the timing block's.
      - costs margin

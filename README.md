@@ -46,7 +46,7 @@ runs of the benches named on this revision, and CI repeats every row at its corn
 | The same strobe after data column 0's crossing | 150 to 800 ps | 322 (tt), 473 (ss), 252 (ff), 324 (sf), 485 ps (fs) | macro bench |
 | The same strobe at ff, 1.98 V, -40 C, after the replica's crossing and after the slowest data column's, each read right after an all-bits address change | 150 to 800 ps | 238.4 ps and 238.4 ps, code 3, 0 bits wrong | lag bench |
 | Lag after drift over supply and temperature | 150 to 800 ps | 78.6 (fs) to 698.3 ps (ss), open | drift bench |
-| Supply current, alternating writes and reads at 100 MHz, tt | at most 300 uA on the schematic | fails: 291.0 uA on the schematic column and replica without their bitline wire estimates, above 300 uA with the 8.6 fF estimate on every BL, BLB and RBL, 428.3 uA on the extracted columns, controller 69 uA beside them | supply bench; macro bench |
+| Supply current, alternating writes and reads at 100 MHz, tt | at most 300 uA on the schematic | fails: 290.9 uA on the schematic column and replica without their bitline wire estimates, above 300 uA with the 8.6 fF estimate on every BL, BLB and RBL, 428.3 uA on the extracted columns, controller 69 uA beside them | supply bench; macro bench |
 | Read access, ss, 1.62 V | at most 5.0 ns (stretch 3.5) | 2.46 ns at -40 C, 2.73 ns at 85 C | read bench |
 | RBL hold before the code 15 strobe, ff | at least 80% of VDD | 99.99% | leak bench |
 | Hold and read SNM, worst of 30 samples, 1.62 V | at least 200 mV | 544 mV (sf, -40 C) | cell bench, schematic cell, CI of 12141e2 |

@@ -19,7 +19,7 @@ a 16-step current-starved delay line whose code a start-up controller sets again
 | RST_N | input | low resets the controller; its rising edge starts calibration. No release time is timed against CLK, and a release 0.2 ns after a rising edge misses the flip-flops' removal time (Controller); the reset synchroniser is not built (review_E10) |
 | READY | output | high once calibration is done |
 | CALFAIL | output | high with READY when the replica still failed at code 15 |
-| IBIAS | input | reference current, 10 uA nominal (within 15%), into a diode-connected NMOS; it must be within its tolerance for at least 20.5 ns before RST_N rises, the time the delay step takes to settle within 2% after a step from 0 or 3 uA (settle bench, schematic delay line, tt and ss) |
+| IBIAS | input | reference current, 10 uA nominal (within 15%), into a diode-connected NMOS; it must be within its tolerance for at least 20.5 ns before RST_N rises, the time the delay step takes to settle within 2% after a step from 0 or 3 uA (settle bench, schematic delay line, longest of the five corners) |
 | VDD, VSS | supply | 1.62 to 1.98 V, -40 to 85 C |
 
 ## Operation
@@ -85,7 +85,7 @@ except where the run column says otherwise.
 | Bits read wrong in the four reads of the lag bench | ff, 1.98 V, -40 C | 0 | 0 | lag bench |
 | Read access, CLK to the last DOUT at 50% | ss, 1.62 V, -40 C / 85 C | 5.0 ns (stretch 3.5 ns) | 2.46 / 2.73 ns | read bench |
 | Lowest RBL before the code 15 strobe, selected cell 1, others 0 | ff, 1.98 V, 85 C | 80% of VDD | 99.99% | leak bench |
-| Supply current, writes and reads alternating at 100 MHz, schematic column and replica without bitline wire estimates / with them | tt | 300 uA | 291.0 uA / above 300 uA (fails) | supply bench |
+| Supply current, writes and reads alternating at 100 MHz, schematic column and replica without bitline wire estimates / with them | tt | 300 uA | 290.9 uA / above 300 uA (fails) | supply bench |
 | Supply current, the same sequence, extracted columns | tt | none on this view | 428.3 uA | macro bench |
 | Supply current, the same sequence, extracted columns | ss / ff / sf / fs / tt at 1.4 V | none | 362.4 / 513.6 / 448.1 / 408.1 / 317.4 uA | macro bench |
 | Hold and read SNM, worst of 30 samples | 1.62 V, five corners, -40 and 85 C | 200 mV | 543.7 mV (sf, -40 C) | cell bench, schematic cell, CI of 12141e2 |
@@ -93,19 +93,19 @@ except where the run column says otherwise.
 | Replica against data column decision time, sigma of 30 samples | ss / fs | 37.5 ps | 26.4 / 32.9 ps | match bench at 66319e1 (redrawn replica) |
 | Lag after drift, lowest / highest over the quantised range | five corners | 150 to 800 ps | 78.6 (fs) / 698.3 ps (ss) | drift bench |
 | Latch lag plus the smallest step / plus twice the largest, IBIAS within 15% | five corners | 150 / 800 ps | 152.3 (ff) / 620.1 ps (ss) | drift bench |
-| IBIAS settling to 2% of the step | tt, ss | 100 ns | 20.5 ns | settle bench, schematic delay line |
+| IBIAS settling to 2% of the step, from 0 / from 3 uA | five corners | 100 ns | 20.5 / 10.5 ns (10.5 / 10.5 ns at sf) | settle bench, schematic delay line, CI of 3053e41 |
 
-The specification bounds the supply current on the schematic. signoff judges every row on the extracted columns,
-so its supply_current row is listed as open with a reason that starts with `tool:`, and the supply bench
+The specification bounds the supply current on the schematic. signoff judges every row on the extracted columns, so
+its supply_current row is listed as open with a reason that starts with `tool:`, and the supply bench
 (`benches/supply.py`, row supply_schematic) runs the schematic against the limit. It runs the macro deck unchanged
 with the schematic column and replica beside the periphery that signoff gives it, and with the stimulus written in
-the schematic's node names, at `signoff sim signoff/glert.toml supply --corner tt` (291.0 uA, 0 bits wrong, code 2).
-That schematic column and replica carry no wire load on BL, BLB and RBL. With the 8.6 fF estimate that Layout gives those nets on the
-schematic, on the 16 columns and the replica and with everything else as in the supply bench, the macro alone drew
-307.7 uA at tt on the previous revision (4acf9db, where the same run without the estimate gave 284.1 uA), so the
-row fails on the schematic too, before the controller's current is counted. The controller's
-supply current is in neither figure. From its routed layout it draws about 69 uA at 1.8 V and tt (124.1 uW,
-OpenSTA's estimate, Controller).
+the schematic's node names, at `signoff sim signoff/glert.toml supply --corner tt` (290.9 uA in the CI of 3053e41, 0
+bits wrong, code 2). That schematic column and replica carry no wire load on BL, BLB and RBL. With the 8.6 fF
+estimate that Layout gives those nets on the schematic, on the 16 columns and the replica and with everything else as
+in the supply bench, the macro alone drew 307.7 uA at tt on 4acf9db (where the same run
+without the estimate gave 284.1 uA), so the row fails on the schematic too, before the controller's current is
+counted. The controller's supply current is in neither figure. From its routed layout it draws about 69 uA at 1.8 V
+and tt (124.1 uW, OpenSTA's estimate, Controller).
 
 The lag bench (`benches/lag.sp`, `signoff sim signoff/glert.toml lag --corner ff`) holds the strobe lag where the
 trials are shortest against the controller's clock-to-code time, at ff, 1.98 V, -40 C. It calibrates and then reads
@@ -314,7 +314,7 @@ crossing by at least 141.4 ps (ff), code 14 strobes at least 1.58 ns after the l
 at least 247.4 ps (ss) before CLK falls. A code found at one extreme and used at another keeps a lag of at most
 698.3 ps (ss), but the lag can fall to 78.6 ps (fs) against the specification's 150 ps, which is open (failure note
 "Strobe drift of the delay line"). The delay bench at tt gives 10.2 uA static (IBIAS into its diode) and 90.3 uA
-switching in a code 4 cycle; the settle bench gives 20.5 ns at tt and ss.
+switching in a code 4 cycle; the settle bench gives at most 20.5 ns (CI of 3053e41).
 
 ## Simulation record
 
@@ -336,31 +336,35 @@ reads). The figures below were taken with one to four other runs on the machine.
 | macro bench, tt / ss / ff / sf / fs, `signoff sim` on ec182da | extracted columns | 8,867 / 9,311 / 8,364 / 9,864 / 8,664 | 1,294 / 1,438 / 1,825 / 3,079 / 1,219 s | | |
 | macro bench, tt, 1.4 V, `signoff sim` on ec182da | extracted columns | 8,590 | 1,242 s | | |
 | lag bench, ff, 1.98 V, -40 C, 200 ps / 100 ps maximum step, `signoff sim` on ec182da | extracted columns | 3,380 / 4,053 | 1,834 / 2,039 s | 2,051 / 2,270 s | |
-| lag bench, ff, 1.98 V, -40 C, one held node a latch and bitcell, `signoff sim` on this revision | extracted columns | 3,380 | 977 s (356 s of it the transient) | 1,118 s | |
-| macro bench, ff, one held node a latch and bitcell, `signoff sim` on this revision, operating point by source stepping | extracted columns | 8,364 | 1,393 s | 1,590 s | |
-| read bench, ss, -40 C / 85 C, one held node a latch and bitcell, `signoff sim` on this revision | extracted columns | | 286 / 369 s | 484 / 557 s | |
+| macro bench, tt / ss / ff / sf / fs (CI of 3053e41, one held node a latch and bitcell) | extracted columns | 8,875 / 9,311 / 8,364 / 9,864 / 8,662 | 1,181 / 1,069 / 1,068 / 1,759 / 1,229 s | 1,320 / 1,261 / 1,252 / 1,943 / 1,377 s | |
+| macro bench, tt, 1.4 V (CI of 3053e41) | extracted columns | 8,588 | 956 s | 1,065 s | |
+| lag bench, ff, 1.98 V, -40 C (CI of 3053e41) | extracted columns | 3,380 | 775 s | 934 s | |
+| read bench, ss, -40 C / 85 C (CI of 3053e41) | extracted columns | | 250 / 242 s | 417 / 438 s | |
+| supply bench, tt (CI of 3053e41) | schematic column and replica | | 893 s | 1,027 s | |
 | read bench, ss, -40 C / 85 C (CI of 092451c) | extracted columns | | 162 / 190 s | 261 / 334 s | |
 | macro bench, tt, on the schematic columns after the other runs (CI of 092451c) | schematic columns | | | about 12 min, alone | |
 | supply bench, tt (`signoff sim`, other runs on the machine) | schematic column and replica | | | about 11 min | |
 
 The whole CI run of 092451c (`.ci/run`, 8 cores, four jobs) took 3,095 s: about 2,350 s for the rows of
 `signoff/glert.toml`, in which the sf macro run was the longest, and about 12 minutes for the schematic supply run
-that followed it, since a fifth whole-circuit run would not fit in memory beside the four. The CI run of 12141e2
-took 2,920 s (macro runs 779 to 1,179 s elapsed, sf again the longest). The schematic supply run is now the supply
-bench inside `signoff/glert.toml`, so it shares the four jobs with the other whole-circuit runs instead of following
-them. On this revision the model bench takes about 4 minutes a corner, the logic bench about 2 minutes and the flow
-bench about 2 minutes. The CI run of ec182da was stopped at CI's limit of 7,200 s, because the operating point of
-the whole-circuit runs at ff, sf and the lag bench's ff, -40 C took 558 to 1,578 s (failure note "CI over its time
-limit: operating points and shared jobs"). Each held node of the start state costs the operating point a pass over
-every node of the circuit at each iteration, so every latch and bitcell is now held by one node (320 instead of
-593), which left every figure of the ff macro, lag and read runs unchanged. The block benches, and the model rows
-other than model_access with their planted slip, run in `signoff/glert_blocks.toml` beside the four whole-circuit
-jobs of `signoff/glert.toml`, with three jobs of their own. CI time is still over the specification's 30 minutes,
-and the case is listed as open (`macro_run_time`). Three measures were taken on the run time and recorded: KLU (the read bench from 538 to 302 s of
-analysis), the XSPICE truncation tolerance kept at the analog default (failure note "Whole-macro run slowed by the
-XSPICE truncation tolerance"), and a single transient with no maximum step and device bypass (39 to 11 minutes on
-the schematic). `make time-macro` repeats the tt runs and prints the time
-points and analysis time.
+that followed it, since a fifth whole-circuit run would not fit in memory beside the four. The CI run of 12141e2 took
+2,920 s (macro runs 779 to 1,179 s elapsed, sf again the longest). The schematic supply run is now the supply bench
+inside `signoff/glert.toml`, so it shares the four jobs with the other whole-circuit runs instead of following them.
+On this revision the model bench takes about 4 minutes a corner, the logic bench about 2 minutes and the flow bench
+about 2 minutes. The CI run of ec182da was stopped at CI's limit of 7,200 s, because the operating point of the
+whole-circuit runs at ff, sf and the lag bench's ff, -40 C took 558 to 1,578 s (failure note "CI over its time limit:
+operating points and shared jobs"). Each held node of the start state costs the operating point a pass over every
+node of the circuit at each iteration, so every latch and bitcell is now held by one node (320 instead of 593). The
+block benches, and the model rows other than model_access with their planted slip, run in `signoff/glert_blocks.toml`
+beside the four whole-circuit jobs of `signoff/glert.toml`, with three jobs of their own. Every row gave its earlier
+figure to the digits printed, except the schematic supply current (290.9 uA against 291.0 uA). The CI run of 3053e41
+(`.ci/run` on a clean clone, 8 cores) took 4,310 s: 3,860 s for the rows of `signoff/glert.toml`, in which the lag
+and supply runs came last, and 406 s for its two planted faults, while `signoff/glert_blocks.toml` took 1,720 s for
+its rows and 316 s for its fault beside it. CI time is still over the specification's 30 minutes, and the case is
+listed as open (`macro_run_time`). Three measures were taken on the run time and recorded: KLU (the read bench from
+538 to 302 s of analysis), the XSPICE truncation tolerance kept at the analog default (failure note "Whole-macro run
+slowed by the XSPICE truncation tolerance"), and a single transient with no maximum step and device bypass (39 to 11
+minutes on the schematic). `make time-macro` repeats the tt runs and prints the time points and analysis time.
 
 ## Layout
 

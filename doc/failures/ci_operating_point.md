@@ -33,3 +33,6 @@ each of the three faults ran on one core.
 - The block benches, and the model rows other than the locked model_access with their planted slip, are in
   `signoff/glert_blocks.toml`, which `make test` runs beside `signoff/glert.toml` with three jobs. The four
   whole-circuit jobs stay as they were.
+
+The CI run of 3053e41 then took 4,310 s on 8 cores, with every row at its earlier figure (datasheet, Simulation
+record). The operating point at sf and on the lag bench still takes gmin stepping.
