@@ -245,11 +245,13 @@ by the same kit cells on transistors, which the Liberty tables time 1.2 to 1.7 t
 models, so its clock is delayed by a parameter (ctrl_lag) that gives the routed CLK to CODE without derate: 0.87 ns
 at tt by default (0.875 ns, cosim bench), and 0.57 ns at ff, 1.98 V, -40 C in the rows at that point (0.574 ns).
 
-RST_N reaches every flip-flop directly. The flow's constraints bound the reset tree to 5 ns and set the removal
-check as a false path, so no release time of RST_N is timed against CLK. The flip-flops see CLK through the clock tree, which is
-longer than 0.2 ns, so a release 0.2 ns after a rising edge at the pin falls inside their removal window at the
-flow's slow, typical and fast views. The benches release RST_N so, and their cosimulated controller has no removal
-time. The two-flop reset synchroniser that would make any release time safe is not built (review_E10).
+RST_N reaches every flip-flop directly. The flow's constraints bound the reset tree to 5 ns and set the removal check
+as a false path, so no release time of RST_N is timed against CLK. The flip-flops see CLK through the clock tree,
+which is longer than 0.2 ns, so a release 0.2 ns after a rising edge at the pin falls inside their removal window at
+the flow's slow, typical and fast views (OpenSTA on the routed layout with its SPEF, that release and no derate:
+removal slack -0.77 ns at ss, -40 C, 1.60 V, -0.20 ns at tt and -0.04 ns at ff, -40 C, 1.95 V). The benches release
+RST_N so, and their cosimulated controller has no removal time. The two-flop reset synchroniser that would make any
+release time safe is not built (review_E10).
 
 ## Block timing
 
