@@ -362,11 +362,13 @@ beside the four whole-circuit jobs of `signoff/glert.toml`, with three jobs of t
 figure to the digits printed, except the schematic supply current (290.9 uA against 291.0 uA). The CI run of 3053e41
 (`.ci/run` on a clean clone, 8 cores) took 4,310 s: 3,860 s for the rows of `signoff/glert.toml`, in which the lag
 and supply runs came last, and 406 s for its two planted faults, while `signoff/glert_blocks.toml` took 1,720 s for
-its rows and 316 s for its fault beside it. CI time is still over the specification's 30 minutes, and the case is
-listed as open (`macro_run_time`). Three measures were taken on the run time and recorded: KLU (the read bench from
-538 to 302 s of analysis), the XSPICE truncation tolerance kept at the analog default (failure note "Whole-macro run
-slowed by the XSPICE truncation tolerance"), and a single transient with no maximum step and device bypass (39 to 11
-minutes on the schematic). `make time-macro` repeats the tt runs and prints the time points and analysis time.
+its rows and 316 s for its fault beside it. The CI run of 8ee1687 on the same machine, with the same verdicts, took
+5,636 s (rows of `signoff/glert.toml` 5,107 s, macro runs 1,327 to 2,450 s elapsed), so the machine's load moves CI
+time by about a third. CI time is still over the specification's 30 minutes, and the case is listed as open
+(`macro_run_time`). Three measures were taken on the run time and recorded: KLU (the read bench from 538 to 302 s of
+analysis), the XSPICE truncation tolerance kept at the analog default (failure note "Whole-macro run slowed by the
+XSPICE truncation tolerance"), and a single transient with no maximum step and device bypass (39 to 11 minutes on the
+schematic). `make time-macro` repeats the tt runs and prints the time points and analysis time.
 
 ## Layout
 
